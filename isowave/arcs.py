@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------------------
+# arcs.py  Liberty expressions, arc states and side states
+# ------------------------------------------------------------------------------
+import itertools
+import re
+from dataclasses import dataclass
+
+from .kit import InputError
+
+# ------------------------------------------------------------------------------
+# Liberty boolean expressions
+# ------------------------------------------------------------------------------
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|(\S))")
+
+
+class Expression:
+    """A Liberty function or when string (! ' & * | + ^, juxtaposition is AND)."""
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = self._lex(text)
+        self.position = 0
+        self.tree = self._or()
+        if self.position != len(self.tokens):
+            raise InputError(f"cannot read expression {text!r}")
+
+    @staticmethod
+    def _lex(text):
+        tokens, index = [], 0
+        text = text.strip()
+        while index < len(text):
+            match = _TOKEN.match(text, index)
+            if not match or match.end() == index:
+                break
+            name, const, symbol = match.groups()
+            if name:
+                tokens.append(("name", name))
+            elif const:
+                tokens.append(("const", int(const)))
+            else:
+                tokens.append(("op", symbol))
+            index = match.end()
+        return tokens
+
+    def _peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def _take(self):
+        token = self._peek()
+        self.position += 1
+        return token
+
+    def _or(self):
+        node = self._and()
+        while self._peek() in (("op", "|"), ("op", "+")):
+            self._take()
+            node = ("or", node, self._and())
+        return node
+
+    def _and(self):
+        node = self._xor()
+        while True:
+            kind, value = self._peek()
+            if (kind, value) in (("op", "&"), ("op", "*")):
+                self._take()
+            elif not (kind in ("name", "const") or (kind, value) in (("op", "("), ("op", "!"))):
+                return node
+            node = ("and", node, self._xor())
+
+    def _xor(self):
+        node = self._unary()
+        while self._peek() == ("op", "^"):
+            self._take()
+            node = ("xor", node, self._unary())
+        return node
+
+    def _unary(self):
+        if self._peek() == ("op", "!"):
+            self._take()
+            return ("not", self._unary())
+        node = self._primary()
+        while self._peek() == ("op", "'"):
+            self._take()
+            node = ("not", node)
+        return node
+
+    def _primary(self):
+        kind, value = self._take()
+        if kind == "name":
+            return ("pin", value)
+        if kind == "const":
+            return ("const", value)
+        if (kind, value) == ("op", "("):
+            node = self._or()
+            if self._take() != ("op", ")"):
+                raise InputError(f"unbalanced parentheses in {self.text!r}")
+            return node
+        raise InputError(f"cannot read expression {self.text!r}")
+
+    def pins(self):
+        found = []
+
+        def walk(node):
+            if node[0] == "pin":
+                if node[1] not in found:
+                    found.append(node[1])
+            elif node[0] != "const":
+                for child in node[1:]:
+                    walk(child)
+        walk(self.tree)
+        return found
+
+    def __call__(self, values):
+        def walk(node):
+            kind = node[0]
+            if kind == "pin":
+                if node[1] not in values:
+                    raise InputError(f"{self.text!r} needs pin {node[1]}")
+                return int(values[node[1]])
+            if kind == "const":
+                return node[1]
+            if kind == "not":
+                return 1 - walk(node[1])
+            left, right = walk(node[1]), walk(node[2])
+            if kind == "and":
+                return left & right
+            if kind == "or":
+                return left | right
+            return left ^ right
+        return walk(self.tree)
+
+
+# ------------------------------------------------------------------------------
+# Arc states
+# ------------------------------------------------------------------------------
+
+RISE, FALL = "rise", "fall"
+
+
+@dataclass(frozen=True)
+class ArcState:
+    output: str
+    related_pin: str
+    input_edge: str
+    output_edge: str
+    side: tuple                  # ((pin, level), ...) in the cell's input order
+
+    def start_levels(self):
+        levels = dict(self.side)
+        levels[self.related_pin] = 0 if self.input_edge == RISE else 1
+        return levels
+
+    def end_levels(self):
+        levels = dict(self.side)
+        levels[self.related_pin] = 1 if self.input_edge == RISE else 0
+        return levels
+
+    def label(self):
+        side = "".join(f"{pin}{level}" for pin, level in self.side) or "-"
+        return f"{self.related_pin}:{self.input_edge}>{self.output}:{self.output_edge}:{side}"
+
+
+def arc_states(cell, arc):
+    """Every side state and input edge that the arc's when and sense allow."""
+    if arc.related_pin not in cell.inputs:
+        raise InputError(f"{cell.name}: related pin {arc.related_pin} is not an input")
+    function = Expression(cell.outputs[arc.output])
+    when = Expression(arc.when) if arc.when else None
+    side_pins = [pin for pin in cell.inputs if pin != arc.related_pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(side_pins)):
+        side = dict(zip(side_pins, levels))
+        if when is not None and not when(side | {arc.related_pin: 0}) and not when(side | {arc.related_pin: 1}):
+            continue
+        low = function(side | {arc.related_pin: 0})
+        high = function(side | {arc.related_pin: 1})
+        if low == high:
+            continue
+        for input_edge in (RISE, FALL):
+            rises = (high if input_edge == RISE else low) == 1
+            output_edge = RISE if rises else FALL
+            positive = output_edge == input_edge
+            if arc.timing_sense == "positive_unate" and not positive:
+                continue
+            if arc.timing_sense == "negative_unate" and positive:
+                continue
+            states.append(ArcState(arc.output, arc.related_pin, input_edge, output_edge, tuple(side.items())))
+    if not states:
+        raise InputError(f"{cell.name}: arc {arc.related_pin}->{arc.output} has no sensitising state")
+    return states
+
+
+def slowest(candidates):
+    """Pick the entry with the largest delay from (delay, payload) pairs."""
+    candidates = list(candidates)
+    if not candidates:
+        raise ValueError("no side state to pick from")
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[0] > best[0]:
+            best = candidate
+    return best
+
+
+def leakage_vectors(cell, when_text):
+    """Input vectors that satisfy a leakage when, with outputs from the functions."""
+    when = Expression(when_text)
+    functions = {pin: Expression(text) for pin, text in cell.outputs.items()}
+    vectors = []
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        values = dict(zip(cell.inputs, levels))
+        full = values | {pin: function(values) for pin, function in functions.items()}
+        if when(full):
+            vectors.append(values)
+    if not vectors:
+        raise InputError(f"{cell.name}: leakage state {when_text!r} cannot be reached")
+    return vectors

@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------------------
+# benches.py  Transient and static points of one cell and corner
+# ------------------------------------------------------------------------------
+from functools import partial
+
+from . import measure
+from .spice import cache
+from .spice.run import Point, template
+
+RAMP_START = 10e-12              # input ramp starts after this delay
+SELF_LOAD_ESTIMATE = 10e-15      # output capacitance of the cell, for stop times only
+STOP_SETTLE_FACTOR = 5.0         # output time constants after the ramp
+STOP_MARGIN = 150e-12           # covers an inner stage that the estimate leaves out
+STEPS_PER_EDGE = 25              # largest time step: the faster edge over this count
+SMALLEST_STEP = 0.25e-12
+PROBE_OPEN = 1e15
+PROBE_SHORT = 1e-3
+
+
+def kit_models(corner):
+    return f".lib cornerMOSlv.lib {corner.model_section}\n.include sg13g2_stdcell.spice"
+
+
+def _number(value):
+    return f"{value:.6e}"
+
+
+class CellBench:
+    """Decks for one cell at one corner: the related pin ramps, side pins are held."""
+
+    def __init__(self, kit, corner, cell, models=None, library=None):
+        self.kit = kit
+        self.corner = corner
+        self.cell = cell
+        self.vdd = corner.vdd
+        library = library or kit.shipped(corner)
+        self.thresholds = library.thresholds()
+        self.derate = library.header["slew_derate_from_library"]
+        self.levels = tuple(sorted(set(measure.ECSM_LEVELS) | set(round(v, 4) for v in self.thresholds.values())))
+        self.reduction = cache.reduction_digest(self.levels, self.thresholds)
+        if len(cell.outputs) != 1:
+            raise ValueError(f"{cell.name}: one output pin is handled, not {len(cell.outputs)}")
+        self.output = next(iter(cell.outputs))
+
+        ports = []
+        for port in kit.ports(cell.name):
+            ports.append({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()))
+        sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)" for pin in cell.inputs)
+        fields = dict(cell=cell.name, corner=corner.name, models=models or kit_models(corner),
+                      temp=f"{corner.temp:g}", vdd=f"{self.vdd:g}", sources=sources,
+                      ports=" ".join(ports), output=self.output.lower())
+        self.transient_header = template("transient.sp").format(**fields)
+        self.static_header = template("dc.sp").format(**fields)
+
+    # ramps
+    def full_ramp(self, slew, edge):
+        lower = self.thresholds[f"slew_lower_threshold_pct_{edge}"]
+        upper = self.thresholds[f"slew_upper_threshold_pct_{edge}"]
+        return slew * self.derate / (upper - lower)
+
+    def _held(self, pin, level):
+        volts = self.vdd if level else 0.0
+        return f"alter @v{pin.lower()}[pulse] = [ {volts:g} {volts:g} 0 1p 1p 1 2 ]"
+
+    def _ramp(self, pin, edge, full):
+        start, end = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
+        return (f"alter @v{pin.lower()}[pulse] = [ {start:g} {end:g} {_number(RAMP_START)} "
+                f"{_number(full)} {_number(full)} 1 2 ]")
+
+    # static points
+    def static_point(self, levels, label, drive_half):
+        """DC operating point at an input vector; the output is held at vdd/2 or left open."""
+        alters = "\n".join(self._held(pin, levels[pin]) for pin in self.cell.inputs)
+        roles = {"ivdd": "i(vvdd)", "iprobe": "i(vprobe)", "vout": f"v({self.output.lower()})"}
+        for pin in self.cell.inputs:
+            roles[f"i_{pin}"] = f"i(v{pin.lower()})"
+        body = template("dc_point.sp").format(
+            label=label, alters=alters, index="{index}", file="{file}",
+            resistance=_number(PROBE_SHORT if drive_half else PROBE_OPEN),
+            voltage=_number(self.vdd / 2 if drive_half else 0.0),
+            vectors=" ".join(roles.values()))
+        return Point(self.static_header, body, list(roles.values()), roles, _reduce_static,
+                     self.reduction, label)
+
+    def static_power(self, record, levels):
+        """Power delivered by every source: the supply and the inputs held high."""
+        power = -self.vdd * record["ivdd"]
+        for pin in self.cell.inputs:
+            power -= (self.vdd if levels[pin] else 0.0) * record[f"i_{pin}"]
+        return power
+
+    # transient points
+    def stop_time(self, slew, load, edge, drive_current):
+        full = self.full_ramp(slew, edge)
+        settle = (load + SELF_LOAD_ESTIMATE) * self.vdd / drive_current
+        t_stop = RAMP_START + full + STOP_SETTLE_FACTOR * settle + STOP_MARGIN
+        t_max = max(SMALLEST_STEP, min(full, settle) / STEPS_PER_EDGE)
+        return t_stop, t_max
+
+    def transient_point(self, state, slew, load, t_stop, t_max):
+        full = self.full_ramp(slew, state.input_edge)
+        levels = state.start_levels()
+        alters = []
+        for pin in self.cell.inputs:
+            alters.append(self._ramp(pin, state.input_edge, full) if pin == state.related_pin
+                          else self._held(pin, levels[pin]))
+        related = state.related_pin.lower()
+        output = self.output.lower()
+        vectors = [f"v({related})", f"v({output})", "i(vvdd)", f"i(v{related})"]
+        label = f"{state.label()} slew={slew:.4g} load={load:.4g}"
+        body = template("transient_point.sp").format(
+            label=label, alters="\n".join(alters), load=_number(load), index="{index}", file="{file}",
+            tstep=_number(t_max), tstop=_number(t_stop), tmax=_number(t_max), vectors=" ".join(vectors))
+        roles = {"time": "time", "vin": vectors[0], "vout": vectors[1], "ivdd": vectors[2], "iin": vectors[3]}
+        reducer = partial(_reduce_transient, vdd=self.vdd, input_edge=state.input_edge,
+                          output_edge=state.output_edge, levels=self.levels, t_stop=t_stop)
+        return Point(self.transient_header, body, ["time"] + vectors, roles, reducer, self.reduction, label)
+
+    # figures from records
+    def delay(self, record, state):
+        return measure.delay(record,
+                             self.thresholds[f"input_threshold_pct_{state.input_edge}"],
+                             self.thresholds[f"output_threshold_pct_{state.output_edge}"])
+
+    def slew(self, record, state):
+        edge = state.output_edge
+        return measure.slew(record,
+                            self.thresholds[f"slew_lower_threshold_pct_{edge}"],
+                            self.thresholds[f"slew_upper_threshold_pct_{edge}"],
+                            edge, self.derate)
+
+
+def _reduce_static(columns):
+    return {key: float(values[0]) for key, values in columns.items()}
+
+
+def _reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop):
+    return measure.reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop)

@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------------------
+# cli.py  The isowave command and its subcommands
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import shlex
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ecsm, report
+from .files import write_atomic
+from .kit import LIMITS_FILE, InputError, Kit, read_limits
+from .liberty.writer import LibertyWriter, library_name
+from .spice.run import Engine, RunError
+
+
+def _common(parser):
+    parser.add_argument("--corner", action="append", metavar="NAME",
+                        help="corner from the limits file, repeatable (default: all)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, metavar="N",
+                        help="ngspice processes at once")
+    parser.add_argument("--build", default="build", metavar="DIR", help="run folders, cache and reports")
+    parser.add_argument("--no-cache", action="store_true", help="simulate again where a result is cached")
+    parser.add_argument("--keep-waves", action="store_true", help="keep the wrdata files")
+    parser.add_argument("--kit", default=None, help="process kit (default: the limits file's)")
+    parser.add_argument("--limits", default=str(LIMITS_FILE), help="locked limits file with the corners")
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="isowave", description="IHP SG13G2 cell models from ngspice runs")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    drive = commands.add_parser("drive", help="driver macromodel of a cell")
+    drive.add_argument("cell")
+    _common(drive)
+
+    net = commands.add_parser("net", help="SPEF checks and reduced nets")
+    net.add_argument("spef")
+    net.add_argument("--check", action="store_true")
+    net.add_argument("--reduce", choices=["pi"])
+    _common(net)
+
+    table = commands.add_parser("ecsm", help="Liberty tables for a list of cells")
+    table.add_argument("cells", help="file with one cell name a line")
+    table.add_argument("-o", "--output", default="lib", metavar="DIR")
+    _common(table)
+
+    correlate = commands.add_parser("correlate", help="macromodel and transistor runs on a SPEF")
+    correlate.add_argument("cell")
+    correlate.add_argument("spef")
+    _common(correlate)
+    return parser
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_cell_list(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"cell list {path} not found")
+    cells = []
+    for line in path.read_text().splitlines():
+        name = line.split("#", 1)[0].strip()
+        if name and name not in cells:
+            cells.append(name)
+    if not cells:
+        raise InputError(f"cell list {path} is empty")
+    return cells
+
+
+def select_corners(kit, arguments):
+    corners = kit.corners(arguments.limits)
+    if not arguments.corner:
+        return corners
+    by_name = {corner.name: corner for corner in corners}
+    chosen = []
+    for name in arguments.corner:
+        if name not in by_name:
+            raise InputError(f"unknown corner {name}")
+        if by_name[name] not in chosen:
+            chosen.append(by_name[name])
+    return chosen
+
+
+def open_kit(arguments):
+    name = arguments.kit or read_limits(arguments.limits).get("kit")
+    return Kit(name)
+
+
+# ------------------------------------------------------------------------------
+# ecsm
+# ------------------------------------------------------------------------------
+
+def run_ecsm(arguments):
+    if arguments.jobs < 1:
+        raise InputError("--jobs must be at least 1")
+    kit = open_kit(arguments)
+    corners = select_corners(kit, arguments)
+    names = read_cell_list(arguments.cells)
+    cells = {}
+    for corner in corners:
+        for name in names:
+            kit.ports(name)
+            kit.area(name)
+            cells[(corner.name, name)] = kit.shipped(corner).cell(name)
+
+    engine = Engine(kit, arguments.build, arguments.jobs, not arguments.no_cache,
+                    arguments.keep_waves, label="ecsm")
+    work = [(corner, cells[(corner.name, name)]) for corner in corners for name in names]
+    with ThreadPoolExecutor(max_workers=len(work)) as pool:
+        futures = [pool.submit(ecsm.characterise, engine, kit, corner, cell) for corner, cell in work]
+        results = [future.result() for future in futures]
+    engine.finish()
+
+    command = f"isowave ecsm {shlex.quote(arguments.cells)} --corner CORNER"
+    output = Path(arguments.output)
+    reports = Path(arguments.build) / "reports" / "ecsm"
+    areas = {name: kit.area(name) for name in names}
+    summary = []
+    for corner in corners:
+        mine = [result for result in results if result.corner is corner]
+        kept = [result for result in mine if result.passed]
+        for result in mine:
+            report.write_csv(reports / corner.name / f"{result.cell.name}.csv",
+                             report.format_rows(result.history, result.cell.name, corner.name), report.CHECK_COLUMNS)
+            report.histogram(reports / corner.name / f"{result.cell.name}.png", result)
+            if not result.passed:
+                worst = result.worst
+                sys.stderr.write(f"left out: {result.cell.name} at {corner.name}, worst check error "
+                                 f"{worst['error_pct']:+.2f}% ({worst['error'] * 1e12:+.2f} ps)\n")
+        path = output / f"{library_name(corner)}.lib"
+        if kept:
+            header = kit.shipped(corner).header
+            LibertyWriter(corner, header, command.replace("CORNER", corner.name)).write(path, kept, areas)
+        else:
+            sys.stderr.write(f"no cell passed at {corner.name}; {path} not written\n")
+        summary += report.summary_rows(mine)
+
+    text = report.markdown(summary)
+    write_atomic(reports / "summary.md", text)
+    sys.stdout.write(text)
+    sys.stdout.write(f"{engine.simulated} points simulated, {engine.cached} from the cache\n")
+    return 0
+
+
+def not_built(arguments):
+    sys.stderr.write(f"isowave {arguments.command}: not built yet\n")
+    return 2
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
+    handlers = {"ecsm": run_ecsm, "drive": not_built, "net": not_built, "correlate": not_built}
+    try:
+        return handlers[arguments.command](arguments)
+    except InputError as error:
+        sys.stderr.write(f"isowave {arguments.command}: {error}\n")
+        return 2
+    except RunError as error:
+        sys.stderr.write(f"isowave {arguments.command}: failed run: {error}\n")
+        return 1

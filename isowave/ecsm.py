@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------------------
+# ecsm.py  NLDM characterisation of a cell at a corner
+# ------------------------------------------------------------------------------
+import statistics
+from dataclasses import dataclass, field
+
+from . import arcs as arcmod
+from . import measure
+from .benches import CellBench
+from .grid import Grid
+from .liberty.tables import interpolate
+from .spice.run import RERUN_STOP_FACTOR, RunError
+
+ARC_ERROR_FRACTION = 0.05
+ARC_ERROR_FLOOR = 2e-12
+REFINE_ROUNDS = 4
+EDGES = ("rise", "fall")
+
+
+def bound(measured):
+    return max(ARC_ERROR_FRACTION * abs(measured), ARC_ERROR_FLOOR)
+
+
+@dataclass
+class ArcTables:
+    arc: object
+    delay: dict = field(default_factory=dict)        # edge -> rows of seconds
+    slew: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)       # joules
+    state: dict = field(default_factory=dict)        # edge -> rows of state labels
+    bump: dict = field(default_factory=dict)         # edge -> largest excursion, volts
+
+
+@dataclass
+class CellResult:
+    cell: object
+    corner: object
+    grid: Grid
+    arcs: list
+    pin_caps: dict
+    leakage: list
+    checks: list                 # final round
+    history: list                # every round, for the report
+    rounds: int
+
+    @property
+    def misses(self):
+        return [row for row in self.checks if row["ratio"] > 1.0]
+
+    @property
+    def worst(self):
+        return max(self.checks, key=lambda row: row["ratio"]) if self.checks else None
+
+    @property
+    def passed(self):
+        return bool(self.checks) and not self.misses
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_settled(engine, bench, jobs_list):
+    """Transients for (state, slew, load, drive); one rerun at twice the stop time."""
+    points, stops = [], []
+    for state, slew, load, drive in jobs_list:
+        t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
+        stops.append((t_stop, t_max))
+        points.append(bench.transient_point(state, slew, load, t_stop, t_max))
+    records = engine.run(points)
+
+    again = [number for number, record in enumerate(records) if not record["settled"]]
+    if again:
+        longer = []
+        for number in again:
+            state, slew, load, _ = jobs_list[number]
+            t_stop, t_max = stops[number]
+            longer.append(bench.transient_point(state, slew, load, RERUN_STOP_FACTOR * t_stop, t_max))
+        for number, record in zip(again, engine.run(longer)):
+            if not record["settled"]:
+                raise RunError(f"{bench.cell.name} at {bench.corner.name}, {longer[again.index(number)].label}: "
+                               f"output not settled at twice the stop time")
+            records[number] = record
+    return records
+
+
+def drive_currents(engine, bench, states):
+    """Output current at vdd/2 with the inputs at each state's final vector."""
+    vectors = {}
+    for state in states:
+        levels = state.end_levels()
+        vectors[tuple(sorted(levels.items()))] = levels
+    keys = list(vectors)
+    points = [bench.static_point(vectors[key], f"drive {key}", True) for key in keys]
+    records = engine.run(points)
+    currents = {}
+    for key, record in zip(keys, records):
+        current = abs(record["iprobe"])
+        if not current > 0:
+            raise RunError(f"{bench.cell.name}: no drive current at {key}")
+        currents[key] = current
+    return {state: currents[tuple(sorted(state.end_levels().items()))] for state in states}
+
+
+def leakage(engine, bench, cell):
+    rows, points = [], []
+    for when in cell.leakage_whens:
+        for levels in arcmod.leakage_vectors(cell, when):
+            rows.append((when, levels))
+            points.append(bench.static_point(levels, f"leakage {when}", False))
+    records = engine.run(points)
+    power = {}
+    for (when, levels), record in zip(rows, records):
+        power.setdefault(when, []).append(bench.static_power(record, levels))
+    return [(when, sum(values) / len(values)) for when, values in power.items()]
+
+
+# ------------------------------------------------------------------------------
+# Tables and checks
+# ------------------------------------------------------------------------------
+
+def _figures(bench, state, record, load):
+    return {
+        "delay": bench.delay(record, state),
+        "slew": bench.slew(record, state),
+        "energy": measure.internal_energy(record, bench.vdd, load, state.output_edge),
+        "bump": record["bump"],
+    }
+
+
+def _slowest(bench, states, measured, slew, load, edge):
+    candidates = []
+    for state in states:
+        if state.output_edge != edge:
+            continue
+        figures = _figures(bench, state, measured[(state, slew, load)], load)
+        candidates.append((figures["delay"], (state, figures)))
+    return arcmod.slowest(candidates)[1]
+
+
+def build_tables(bench, arc_states, measured, grid):
+    tables = []
+    for arc, states in arc_states:
+        result = ArcTables(arc)
+        for edge in EDGES:
+            if not any(state.output_edge == edge for state in states):
+                continue
+            rows = {name: [] for name in ("delay", "slew", "energy", "state")}
+            bump = 0.0
+            for slew in grid.slews:
+                row = {name: [] for name in rows}
+                for load in grid.loads:
+                    state, figures = _slowest(bench, states, measured, slew, load, edge)
+                    for name in ("delay", "slew", "energy"):
+                        row[name].append(figures[name])
+                    row["state"].append(state.label())
+                    bump = max(bump, figures["bump"])
+                for name in rows:
+                    rows[name].append(row[name])
+            result.delay[edge], result.slew[edge] = rows["delay"], rows["slew"]
+            result.energy[edge], result.state[edge] = rows["energy"], rows["state"]
+            result.bump[edge] = bump
+        tables.append(result)
+    return tables
+
+
+def check_rows(bench, arc_states, tables, measured, grid, round_number):
+    rows = []
+    for (arc, states), table in zip(arc_states, tables):
+        for edge in table.delay:
+            for check in grid.check_points():
+                _, figures = _slowest(bench, states, measured, check.slew, check.load, edge)
+                for name, values in (("delay", table.delay[edge]), ("slew", table.slew[edge])):
+                    predicted = interpolate(grid.slews, grid.loads, values, check.slew, check.load)
+                    actual = figures[name]
+                    error = predicted - actual
+                    rows.append({
+                        "arc": f"{arc.related_pin}->{arc.output}" + (f" when {arc.when}" if arc.when else ""),
+                        "edge": edge, "figure": name, "slew": check.slew, "load": check.load,
+                        "kind": f"{check.slew_kind}/{check.load_kind}", "measured": actual,
+                        "table": predicted, "error": error,
+                        "error_pct": 100.0 * error / actual if actual else float("inf"),
+                        "bound": bound(actual), "ratio": abs(error) / bound(actual),
+                        "round": round_number, "check": check,
+                    })
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
+    bench = CellBench(kit, corner, cell)
+    arc_states = [(arc, arcmod.arc_states(cell, arc)) for arc in cell.arcs]
+    all_states = list(dict.fromkeys(state for _, states in arc_states for state in states))
+    drive = drive_currents(engine, bench, all_states)
+    leak = leakage(engine, bench, cell)
+
+    grid = Grid(tuple(cell.slews), tuple(cell.loads))
+    measured, history = {}, []
+    for round_number in range(refine_rounds + 1):
+        wanted = grid.points() + [(c.slew, c.load) for c in grid.check_points()]
+        jobs = [(state, slew, load, drive[state]) for state in all_states for slew, load in wanted
+                if (state, slew, load) not in measured]
+        for (state, slew, load, _), record in zip(jobs, run_settled(engine, bench, jobs)):
+            measured[(state, slew, load)] = record
+        tables = build_tables(bench, arc_states, measured, grid)
+        checks = check_rows(bench, arc_states, tables, measured, grid, round_number)
+        history += checks
+        if all(row["ratio"] <= 1.0 for row in checks) or round_number == refine_rounds:
+            break
+        grid = grid.refined([(row["check"], row["ratio"]) for row in checks])
+
+    pin_caps = {}
+    on_grid = set(grid.points())
+    for pin in cell.inputs:
+        for edge in EDGES:
+            values = [measure.pin_capacitance(record, bench.vdd)
+                      for (state, slew, load), record in measured.items()
+                      if state.related_pin == pin and state.input_edge == edge and (slew, load) in on_grid]
+            if values:
+                pin_caps.setdefault(pin, {})[edge] = (statistics.median(values), min(values), max(values))
+    return CellResult(cell, corner, grid, tables, pin_caps, leak, checks, history, round_number)

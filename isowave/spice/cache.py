@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# cache.py  Cache keys and the compact result store
+# ------------------------------------------------------------------------------
+import hashlib
+import json
+import os
+import re
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+from .. import measure
+from ..files import write_atomic
+
+# A .lib line with one word opens a section; with two it reads a file
+_INCLUDE = re.compile(r"^\s*\.(?:lib\s+['\"]?([^\s'\"]+)['\"]?\s+\S+|inc(?:lude)?\s+['\"]?([^\s'\"]+)['\"]?)",
+                      re.IGNORECASE)
+
+
+def _expand(text, env):
+    return re.sub(r"\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?", lambda m: env.get(m.group(1), m.group(0)), text)
+
+
+def spiceinit_paths(spiceinit, env):
+    """OSDI files and sourcepath folders named by a .spiceinit."""
+    osdi, sourcepath = [], []
+    for line in Path(spiceinit).read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split(None, 1)
+        if words[0] == "osdi" and len(words) == 2:
+            osdi.append(Path(_expand(words[1].strip("'\" "), env)))
+        elif words[0] == "setcs" and "sourcepath" in line:
+            inner = line[line.index("(") + 1: line.rindex(")")]
+            for item in inner.split():
+                if item != "$sourcepath":
+                    sourcepath.append(Path(_expand(item.strip("'\""), env)))
+    return osdi, sourcepath
+
+
+def reached_files(deck_text, sourcepath, deck_dir):
+    """Every file reached through .lib and .include, resolved along the sourcepath."""
+    found, queue = [], [(deck_text, Path(deck_dir))]
+    while queue:
+        text, here = queue.pop()
+        for line in text.splitlines():
+            match = _INCLUDE.match(line)
+            if not match:
+                continue
+            name = Path(match.group(1) or match.group(2))
+            candidates = [name] if name.is_absolute() else [here / name] + [folder / name for folder in sourcepath]
+            target = next((path for path in candidates if path.is_file()), None)
+            if target is None:
+                raise FileNotFoundError(f"{name} is not on the sourcepath")
+            target = target.resolve()
+            if target not in found:
+                found.append(target)
+                queue.append((target.read_text(errors="replace"), target.parent))
+    return found
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path, size, mtime):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def file_digest(path):
+    stat = os.stat(path)
+    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    lines = [line for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    if result.returncode != 0 or not lines:
+        raise RuntimeError("ngspice -v gave no version line")
+    return lines[0].strip()
+
+
+def environment_digest(header_text, spiceinit, env, deck_dir="."):
+    """Digest of everything outside the deck that a run depends on."""
+    osdi, sourcepath = spiceinit_paths(spiceinit, env)
+    digest = hashlib.sha256()
+    digest.update(ngspice_version().encode())
+    digest.update(Path(spiceinit).read_bytes())
+    for path in osdi:
+        digest.update(str(path.name).encode() + file_digest(path).encode())
+    for path in reached_files(header_text, sourcepath, deck_dir):
+        digest.update(str(path.name).encode() + file_digest(path).encode())
+    return digest.hexdigest()
+
+
+def reduction_digest(levels, thresholds):
+    """Digest of the reduction code and its settings, so a changed measure misses."""
+    digest = hashlib.sha256()
+    digest.update(Path(measure.__file__).read_bytes())
+    digest.update(json.dumps([list(levels), sorted(thresholds.items())]).encode())
+    return digest.hexdigest()
+
+
+def point_key(header_text, stanza_text, environment, reduction):
+    digest = hashlib.sha256()
+    for part in (header_text, stanza_text, environment, reduction):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+class Store:
+    """Compact records, one JSON file a point, keyed by SHA-256."""
+
+    def __init__(self, folder, enabled=True):
+        self.folder = Path(folder)
+        self.enabled = enabled
+
+    def _path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        if not self.enabled:
+            return None
+        path = self._path(key)
+        if not path.is_file():
+            return None
+        try:
+            return json.loads(path.read_text())
+        except json.JSONDecodeError:
+            return None
+
+    def put(self, key, record):
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_atomic(path, json.dumps(record, sort_keys=True))

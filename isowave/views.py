@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# views.py  OpenSTA read and Yosys mapping of written Liberty
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .arcs import Expression
+from .kit import InputError, LibertyFile
+
+STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_lib.tcl"
+TOOL_PROBLEM = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+_STA_LINE = re.compile(r"^isowave: library (\S+) temperature (\S+) cells (\d+)$")
+
+
+class ViewError(Exception):
+    pass
+
+
+def _run(command, env=None, cwd=None):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, env=env, cwd=cwd, check=False)
+    except FileNotFoundError:
+        raise ViewError(f"{command[0]} is not installed") from None
+    return result.returncode, result.stdout + result.stderr
+
+
+def opensta_read(lib):
+    """Read a Liberty in OpenSTA; any warning or error fails."""
+    lib = Path(lib)
+    if not lib.is_file():
+        raise ViewError(f"{lib} not found")
+    env = dict(os.environ, ISOWAVE_LIB=str(lib))
+    code, output = _run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], env=env)
+    problems = [line for line in output.splitlines() if TOOL_PROBLEM.search(line)]
+    if code != 0 or problems:
+        raise ViewError(f"OpenSTA on {lib.name}: exit {code}; " + " | ".join(problems[:5]))
+    libraries = [_STA_LINE.match(line) for line in output.splitlines()]
+    libraries = [match for match in libraries if match]
+    if "isowave: read done" not in output or len(libraries) != 1:
+        raise ViewError(f"OpenSTA on {lib.name}: the read did not finish: {output.strip()[-300:]}")
+    name, temperature, cells = libraries[0].groups()
+    return {"library": name, "temperature": float(temperature), "cells": int(cells)}
+
+
+def _buffer_and_inverter(lib):
+    """Single-input cells by function, for libraries too small for ABC."""
+    library = LibertyFile(lib)
+    buffers, inverters = [], []
+    for name in library.cell_names():
+        cell = library.cell(name)
+        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+            continue
+        (pin,), (output, function) = cell.inputs, next(iter(cell.outputs.items()))
+        expression = Expression(function)
+        table = (expression({pin: 0}), expression({pin: 1}))
+        if table == (0, 1):
+            buffers.append((name, pin, output))
+        elif table == (1, 0):
+            inverters.append((name, pin, output))
+    return library, buffers, inverters
+
+
+def yosys_map(lib, design, top):
+    """Map a design onto a written Liberty; every cell must come from the library."""
+    lib, design = Path(lib).resolve(), Path(design).resolve()
+    for path in (lib, design):
+        if not path.is_file():
+            raise ViewError(f"{path} not found")
+    library, buffers, inverters = _buffer_and_inverter(lib)
+    steps = [f"read_liberty -lib {lib}", f"read_verilog {design}", f"synth -flatten -top {top}"]
+    with tempfile.TemporaryDirectory(prefix="isowave-yosys-", dir="/tmp") as work:
+        if len(library.cell_names()) >= 3:
+            steps.append(f"abc -liberty {lib}")
+        else:
+            # ABC refuses a library of fewer than three cell classes, so the
+            # inverter is mapped by techmap from the Liberty function.
+            if not inverters or not buffers:
+                raise ViewError(f"{lib.name}: a two-cell library needs an inverter and a buffer")
+            name, pin, output = inverters[0]
+            mapping = Path(work) / "map.v"
+            mapping.write_text(f"module \\$_NOT_ (input A, output Y);\n"
+                               f"  {name} _TECHMAP_REPLACE_ (.{pin}(A), .{output}(Y));\nendmodule\n")
+            steps.append(f"techmap -map {mapping}")
+        if buffers:
+            name, pin, output = buffers[0]
+            steps.append(f"insbuf -buf {name} {pin} {output}")
+        steps += ["opt_clean", f"stat -liberty {lib}", "select -assert-none t:$_*_",
+                  "select -assert-min 1 t:sg13g2_*", "tee -o mapped.txt stat"]
+        env = dict(os.environ, TMPDIR="/tmp")
+        code, output = _run(["yosys", "-q", "-p", "; ".join(steps)], env=env, cwd=work)
+        mapped = (Path(work) / "mapped.txt").read_text() if (Path(work) / "mapped.txt").is_file() else ""
+    problems = [line for line in output.splitlines() if TOOL_PROBLEM.search(line)]
+    if code != 0 or problems or not mapped:
+        raise ViewError(f"Yosys on {lib.name}: exit {code}; " + " | ".join(problems[:5] or [output.strip()[-300:]]))
+    used = sorted(set(re.findall(r"\b(sg13g2_\w+)\b", mapped)))
+    return {"cells": used}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m isowave.views")
+    parser.add_argument("libs", nargs="+")
+    parser.add_argument("--design", default="tests/cases/inv_buf.v")
+    parser.add_argument("--top", default="inv_buf")
+    arguments = parser.parse_args(argv)
+    failed = 0
+    for lib in arguments.libs:
+        try:
+            read = opensta_read(lib)
+            mapped = yosys_map(lib, arguments.design, arguments.top)
+            print(f"{lib}: OpenSTA read {read['library']} ({read['cells']} cells, {read['temperature']:g} C) "
+                  f"with no warning; Yosys mapped {arguments.top} onto {', '.join(mapped['cells'])}")
+        except (ViewError, InputError) as error:
+            print(f"{lib}: {error}")
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
