@@ -22,7 +22,7 @@ def crossing(time, wave, level, direction):
     """Last time the wave passes level in the given direction, linear between samples."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
-    if time.size < 2 or time.size != wave.size or not np.all(np.isfinite(wave)):
+    if time.size < 2 or time.size != wave.size or not (np.all(np.isfinite(wave)) and np.all(np.isfinite(time))):
         raise MeasureError("waveform is empty, short or not finite")
     if direction == "rise":
         before, after = wave[:-1] < level, wave[1:] >= level

@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# test_cli.py  Refused commands and bad command input
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from isowave import cli
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+LIMITS = REPOSITORY / "signoff" / "isowave.limits.toml"
+
+
+@pytest.fixture(autouse=True)
+def no_simulation(monkeypatch):
+    # Every case here must fail on its input, before an engine exists.
+    def refuse(*arguments, **options):
+        raise AssertionError("ngspice engine started")
+    monkeypatch.setattr(cli, "Engine", refuse)
+
+
+@pytest.fixture
+def folders(tmp_path, monkeypatch):
+    inputs, run = tmp_path / "inputs", tmp_path / "run"
+    inputs.mkdir()
+    run.mkdir()
+    monkeypatch.chdir(run)
+    return inputs, run
+
+
+def cell_list(folders, text):
+    path = folders[0] / "cells.txt"
+    path.write_text(text)
+    return path
+
+
+def ecsm(folders, cells, *extra):
+    run = folders[1]
+    return cli.main(["ecsm", str(cells), "-o", str(run / "lib"), "--build", str(run / "build"),
+                     "--limits", str(LIMITS), *extra])
+
+
+def refused(capsys, folders, result, words):
+    output = capsys.readouterr()
+    assert result == 2
+    assert output.out == ""
+    lines = output.err.splitlines()
+    assert len(lines) == 1, output.err
+    assert output.err.endswith("\n")
+    assert words in lines[0]
+    assert list(folders[1].iterdir()) == []
+
+
+# ------------------------------------------------------------------------------
+# ecsm input
+# ------------------------------------------------------------------------------
+
+def test_unknown_cell(capsys, folders):
+    cells = cell_list(folders, "# first library\nsg13g2_nocell\nsg13g2_inv_2\n")
+    refused(capsys, folders, ecsm(folders, cells), "sg13g2_nocell")
+
+
+def test_unknown_cell_with_a_trailing_comment(capsys, folders):
+    cells = cell_list(folders, "sg13g2_nocell   # typo of sg13g2_inv_2\n")
+    refused(capsys, folders, ecsm(folders, cells), "sg13g2_nocell")
+
+
+def test_unknown_cell_after_a_known_one(capsys, folders):
+    # The known cell is read from the typical Liberty first, which takes about a second.
+    cells = cell_list(folders, "sg13g2_inv_2\nsg13g2_nocell\n")
+    refused(capsys, folders, ecsm(folders, cells, "--corner", "typ25"), "sg13g2_nocell")
+
+
+def test_unknown_corner(capsys, folders):
+    cells = cell_list(folders, "sg13g2_inv_2\n")
+    refused(capsys, folders, ecsm(folders, cells, "--corner", "nocorner"), "unknown corner nocorner")
+
+
+def test_unknown_corner_after_a_known_one(capsys, folders):
+    cells = cell_list(folders, "sg13g2_inv_2\n")
+    refused(capsys, folders, ecsm(folders, cells, "--corner", "typ25", "--corner", "nocorner"), "nocorner")
+
+
+def test_unknown_kit(capsys, folders):
+    cells = cell_list(folders, "sg13g2_inv_2\n")
+    refused(capsys, folders, ecsm(folders, cells, "--kit", "nokit"), "unknown kit nokit")
+
+
+def test_cell_list_of_only_comments(capsys, folders):
+    cells = cell_list(folders, "# cells of the first library\n\n   # none yet\n")
+    refused(capsys, folders, ecsm(folders, cells), "empty")
+
+
+def test_empty_cell_list(capsys, folders):
+    cells = cell_list(folders, "")
+    refused(capsys, folders, ecsm(folders, cells), "empty")
+
+
+def test_missing_cell_list(capsys, folders):
+    refused(capsys, folders, ecsm(folders, folders[0] / "cells.txt"), "not found")
+
+
+def test_missing_limits_file(capsys, folders):
+    cells = cell_list(folders, "sg13g2_inv_2\n")
+    result = cli.main(["ecsm", str(cells), "-o", str(folders[1] / "lib"), "--build", str(folders[1] / "build"),
+                       "--limits", str(folders[0] / "limits.toml")])
+    refused(capsys, folders, result, "not found")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one(capsys, folders, jobs):
+    cells = cell_list(folders, "sg13g2_inv_2\n")
+    refused(capsys, folders, ecsm(folders, cells, "--jobs", jobs), "--jobs")
+
+
+def test_error_line_names_the_command(capsys, folders):
+    cells = cell_list(folders, "sg13g2_inv_2\n")
+    ecsm(folders, cells, "--kit", "nokit")
+    assert capsys.readouterr().err.startswith("isowave ecsm: ")
+
+
+# ------------------------------------------------------------------------------
+# Commands not built yet
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [
+    ["drive", "sg13g2_buf_8"],
+    ["net", "top.spef", "--check"],
+    ["net", "top.spef", "--reduce", "pi"],
+    ["correlate", "sg13g2_buf_8", "top.spef"],
+])
+def test_not_built_yet(capsys, folders, arguments):
+    result = cli.main(arguments + ["--build", str(folders[1] / "build")])
+    refused(capsys, folders, result, "not built yet")
+
+
+def test_not_built_message(capsys, folders):
+    cli.main(["drive", "sg13g2_buf_8"])
+    assert capsys.readouterr().err == "isowave drive: not built yet\n"

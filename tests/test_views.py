@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# test_views.py  OpenSTA reads and Yosys mapping of Liberty
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from isowave.views import ViewError, opensta_read, yosys_map
+
+CASES = Path(__file__).resolve().parent / "cases"
+MINIMAL = CASES / "minimal_inv_buf.lib"
+DESIGN = CASES / "inv_buf.v"
+INVERTER = "sg13g2_inv_1"
+BUFFER = "sg13g2_buf_1"
+
+
+def minimal_text():
+    return MINIMAL.read_text()
+
+
+def write(tmp_path, text, name="library.lib"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def replace_once(text, old, new):
+    assert text.count(old) >= 1, old
+    return text.replace(old, new, 1)
+
+
+def only_cell(text, keep):
+    """The library text with the other cell group left out."""
+    inverter = text.index(f"  cell ({INVERTER}) {{")
+    buffer = text.index(f"  cell ({BUFFER}) {{")
+    if keep == INVERTER:
+        return text[:buffer] + "}\n"
+    return text[:inverter] + text[buffer:]
+
+
+def at_temperature(text, temperature):
+    text = replace_once(text, "nom_temperature : 125;", f"nom_temperature : {temperature};")
+    return replace_once(text, "    temperature : 125;", f"    temperature : {temperature};")
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------------------
+
+def test_minimal_library_reads_clean():
+    read = opensta_read(MINIMAL)
+    assert read == {"library": "isowave_sg13g2_minimal", "temperature": 125.0, "cells": 2}
+
+
+@pytest.mark.parametrize("temperature", [150, -40])
+def test_library_temperature_comes_back(tmp_path, temperature):
+    path = write(tmp_path, at_temperature(minimal_text(), temperature), "isowave_sg13g2_hot150.lib")
+    assert opensta_read(path)["temperature"] == temperature
+
+
+@pytest.mark.parametrize("old, new", [
+    ("    area : 5.4;", "    area 5.4 ;;; {"),
+    (f"  cell ({BUFFER}) {{", f"  cell ({BUFFER}) "),
+    ('function : "!(A)";', 'function : "!(A";'),
+], ids=["attribute", "brace", "function"])
+def test_garbled_line_fails(tmp_path, old, new):
+    path = write(tmp_path, replace_once(minimal_text(), old, new))
+    with pytest.raises(ViewError):
+        opensta_read(path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"0.02, 1.1", \\', '"0.02", \\'),
+    ("timing_sense : negative_unate;", "timing_sense : sideways_unate;"),
+    ("cell_rise (delay_2x2)", "cell_rise (delay_9x9)"),
+], ids=["short_row", "timing_sense", "template"])
+def test_warning_fails(tmp_path, old, new):
+    path = write(tmp_path, replace_once(minimal_text(), old, new))
+    with pytest.raises(ViewError, match="Warning"):
+        opensta_read(path)
+
+
+def test_missing_default_conditions_fails(tmp_path):
+    text = replace_once(minimal_text(), "  default_operating_conditions : isowave_sg13g2_minimal;\n", "")
+    with pytest.raises(ViewError, match="did not finish"):
+        opensta_read(write(tmp_path, text))
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(ViewError, match="not found"):
+        opensta_read(tmp_path / "absent.lib")
+
+
+def test_empty_library_fails(tmp_path):
+    with pytest.raises(ViewError):
+        opensta_read(write(tmp_path, ""))
+
+
+# ------------------------------------------------------------------------------
+# Yosys
+# ------------------------------------------------------------------------------
+
+def test_design_maps_onto_inverter_and_buffer():
+    assert yosys_map(MINIMAL, DESIGN, "inv_buf") == {"cells": [BUFFER, INVERTER]}
+
+
+@pytest.mark.parametrize("keep", [INVERTER, BUFFER])
+def test_single_cell_library_fails(tmp_path, keep):
+    path = write(tmp_path, only_cell(minimal_text(), keep))
+    assert opensta_read(path)["cells"] == 1
+    with pytest.raises(ViewError, match="needs an inverter and a buffer"):
+        yosys_map(path, DESIGN, "inv_buf")
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(ViewError, match="not found"):
+        yosys_map(MINIMAL, tmp_path / "absent.v", "inv_buf")
+
+
+def test_missing_library_fails_mapping(tmp_path):
+    with pytest.raises(ViewError, match="not found"):
+        yosys_map(tmp_path / "absent.lib", DESIGN, "inv_buf")

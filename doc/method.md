@@ -1,0 +1,74 @@
+# isowave characterisation method
+
+## 1. Benches
+
+Each cell is simulated at each corner from the kit's own netlist (sg13g2_stdcell.spice) with the
+kit's device models (cornerMOSlv.lib, section mos_tt, mos_ss or mos_ff). A control script loads
+the models once and runs one point after another with `alter` and `wrdata`. Every point starts with
+`destroy all`, writes its own file, and carries its index in a column of that file, so a point whose
+analysis aborted cannot hand on the previous point's waveform. The log of every script is scanned
+for "error", "aborted", "too small" and "singular", because ngspice exits with 0 after an aborted
+analysis inside a control loop.
+
+Two benches are used. Their decks are the templates in isowave/spice/decks/.
+
+| bench | circuit | figures |
+|---|---|---|
+| static | inputs held at a logic vector, output held at vdd/2 through 1 mOhm or left open through 1 POhm | drive current for stop times, leakage per `when` state |
+| transient | related pin driven by a straight ramp, side pins held, load capacitor on the output | delay, slew, internal energy, pin charge, out-of-swing bump |
+
+The input ramp runs rail to rail, and its 20% to 80% time equals the index slew (the slew
+thresholds and derate are the shipped header's). The ramp starts 10 ps into the run.
+
+## 2. Measurements
+
+Crossing times are taken at the last crossing of each level in the switching direction, linear
+between samples. The measured figures are defined below.
+
+| figure | definition |
+|---|---|
+| delay | output at output_threshold_pct minus input at input_threshold_pct |
+| slew | output between the slew thresholds, divided by slew_derate_from_library |
+| internal energy | supply energy over the run, less leakage, less C vdd² when the output rises |
+| pin capacitance | charge from the ramping source over the run, divided by vdd; the median over the grid is written, with the range |
+| leakage | power from every source at the `when` state, the supply and each input held high |
+| bump | largest excursion beyond the starting rail before the output reaches its midpoint |
+
+Leakage counts the inputs as well as the supply, because gate leakage from an input held high is
+drawn from the driving cell. At cold_m40 this is five times the supply's own part for sg13g2_inv_2
+with A high.
+
+A point counts as settled when the output lies within 1% of vdd of its final rail and the mean
+supply and input currents over the last tenth of the run are below 1% of their peaks. The currents
+are averaged because trapezoidal integration rings from step to step once the circuit is quiet. The
+stop time is estimated before the run from the drive current at vdd/2 and the load. A point that has
+not settled is run once more with twice the stop time, and is a failed run if it still has not.
+
+## 3. Grids and check points
+
+The written grid holds every index point of the shipped table. Check points are never part of the
+grid that is fitted. They are the geometric midpoint of every interval on each axis at every grid
+point of the other axis, and the centre of every cell of the grid.
+
+Each check compares the table, read as a timing tool reads it (bilinear in the index values), with
+the ngspice figure at that point. The bound is 5% or 2 ps, whichever is larger. Where a check point
+on one axis misses, that point is added to the grid and the checks run again on the new grid, for
+at most four rounds. A centre that misses adds a point on the axis whose own checks around it come
+closer to their bound, unless one of its intervals gains a point already. A cell that still misses
+after the last round is left out of the library and listed with its worst error.
+
+## 4. Caching
+
+Each point's result is stored under a SHA-256 key over the deck header, the point's control stanza,
+the ngspice version line, the `.spiceinit`, every OSDI file it loads, every file reached through
+`.lib` and `.include` along the sourcepath, and the measurement code with its levels and
+thresholds. A change to any of these simulates the point again. Raw waveforms are reduced to
+crossing times and charges and then deleted.
+
+## 5. Libraries
+
+The library of a corner is named isowave_sg13g2_CORNER. Its header copies the units, thresholds and
+derate of the shipped library of that corner, with the corner's own name, voltage and temperature.
+Each cell has one template for delay and one for power on its written grid, with cell_rise,
+cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc, rise and
+fall pin capacitance, leakage per state and cell_leakage_power (the mean of the states).
