@@ -2,6 +2,7 @@
 # cli.py  The isowave command and its subcommands
 # ------------------------------------------------------------------------------
 import argparse
+import json
 import os
 import shlex
 import sys
@@ -141,6 +142,7 @@ def run_ecsm(arguments):
 
     text = report.markdown(summary)
     write_atomic(reports / "summary.md", text)
+    write_atomic(reports / "summary.json", json.dumps(report.summary_records(results), indent=1))
     sys.stdout.write(text)
     sys.stdout.write(f"{engine.simulated} points simulated, {engine.cached} from the cache\n")
     return 0

@@ -54,6 +54,19 @@ def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop):
     vin, vout = columns["vin"], columns["vout"]
     if time[-1] < t_stop * (1 - 1e-6):
         raise MeasureError(f"waveform ends at {time[-1]:.4g} s before the stop time {t_stop:.4g} s")
+
+    # A buffer's output can settle while its inner node still draws charge, so the
+    # supply and input currents must have died down as well. Their mean over the
+    # last tenth is taken because trapezoidal integration rings from step to step.
+    target = vdd if output_edge == "rise" else 0.0
+    tail = time >= time[-1] - TAIL_FRACTION * (time[-1] - time[0])
+    quiet = all(abs(integral(time[tail], columns[name][tail]) / (time[-1] - time[tail][0]))
+                <= SETTLE_FRACTION * np.max(np.abs(columns[name])) for name in ("ivdd", "iin"))
+    settled = bool(abs(float(vout[-1]) - target) <= SETTLE_FRACTION * vdd and quiet)
+    if not settled:
+        # A run cut short may not reach the outer levels yet; it is run again longer.
+        return {"t_stop": float(t_stop), "v_out_end": float(vout[-1]), "settled": False}
+
     record = {
         "t_stop": float(t_stop),
         "in": {f"{level:.4f}": crossing(time, vin, level * vdd, input_edge) for level in levels},
@@ -63,15 +76,8 @@ def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop):
         "i_vdd_start": -float(columns["ivdd"][0]),
         "i_vdd_end": -float(columns["ivdd"][-1]),
         "v_out_end": float(vout[-1]),
+        "settled": True,
     }
-    # A buffer's output can settle while its inner node still draws charge, so the
-    # supply and input currents must have died down as well. Their mean over the
-    # last tenth is taken because trapezoidal integration rings from step to step.
-    target = vdd if output_edge == "rise" else 0.0
-    tail = time >= time[-1] - TAIL_FRACTION * (time[-1] - time[0])
-    quiet = all(abs(integral(time[tail], columns[name][tail]) / (time[-1] - time[tail][0]))
-                <= SETTLE_FRACTION * np.max(np.abs(columns[name])) for name in ("ivdd", "iin"))
-    record["settled"] = bool(abs(record["v_out_end"] - target) <= SETTLE_FRACTION * vdd and quiet)
 
     # Excursion beyond the starting rail before the output reaches its midpoint
     half = record["out"][f"{0.5:.4f}"]

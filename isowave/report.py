@@ -55,6 +55,24 @@ def summary_rows(results):
     return rows
 
 
+def summary_records(results):
+    """Raw figures of each cell and corner, in SI units, for documents."""
+    records = []
+    for result in results:
+        worst = result.worst
+        records.append({
+            "cell": result.cell.name, "corner": result.corner.name, "kit_table": result.corner.reference,
+            "slews": list(result.grid.slews), "loads": list(result.grid.loads),
+            "added_slews": list(result.grid.added_slews), "added_loads": list(result.grid.added_loads),
+            "checks": len(result.checks), "rounds": result.rounds, "passed": result.passed,
+            "worst": {key: worst[key] for key in ("arc", "edge", "figure", "slew", "load", "measured",
+                                                   "table", "error", "error_pct", "ratio")} if worst else None,
+            "bump": {f"{tables.arc.related_pin}->{tables.arc.output} {edge}": value
+                     for tables in result.arcs for edge, value in tables.bump.items()},
+        })
+    return records
+
+
 def markdown(rows):
     if not rows:
         return "(none)\n"

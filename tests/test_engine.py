@@ -245,6 +245,8 @@ def mirror_kit(root, copies):
             relative = entry.relative_to(source)
             target = there / entry.name
             if relative in copies:
+                # Keep the kit's timestamps so that an edit always moves the
+                # mtime, because file_digest memoises on size and mtime.
                 if entry.is_dir():
                     shutil.copytree(entry, target)
                 else:
@@ -335,6 +337,23 @@ def test_ngspice_reads_included_copy(bench, states, tmp_path):
         engine.run([short_point(bench, states["rise"])])
     (log,) = (tmp_path / "build").rglob("ngspice.log")
     assert re.search(r"unknown subckt.*sg13_lv_nmos", log.read_text())
+
+
+def test_point_key_ignores_working_folder(kit, bench, states, tmp_path, monkeypatch):
+    # ngspice runs in its own run folder, so a netlist copy in the folder
+    # the command was started from is never read and must not steer the key.
+    point = short_point(bench, states["rise"])
+    clean = tmp_path / "clean"
+    clean.mkdir()
+    monkeypatch.chdir(clean)
+    expected = Engine(kit, build=tmp_path / "build").key(point)
+
+    local = tmp_path / "local"
+    local.mkdir()
+    shutil.copy2(kit.netlist, local / kit.netlist.name)
+    change_one_byte(local / kit.netlist.name)
+    monkeypatch.chdir(local)
+    assert Engine(kit, build=tmp_path / "build").key(point) == expected
 
 
 def test_unreached_model_file_leaves_digest(bench, tmp_path):

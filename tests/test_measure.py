@@ -256,9 +256,18 @@ def test_waveform_within_stop_tolerance_passes():
     assert result["t_stop"] == pytest.approx(T_STOP * (1 + 5e-7))
 
 
-def test_output_that_never_reaches_a_level_raises():
+def test_output_short_of_its_rail_asks_for_a_rerun():
+    # A run cut short is refused as unsettled, so it is run again for longer.
+    result = reduce(step_response(final=0.7))
+    assert result["settled"] is False
+    assert "out" not in result
+
+
+def test_settled_run_whose_input_never_switches_raises():
+    columns = step_response()
+    columns["vin"] = np.zeros_like(columns["vin"])
     with pytest.raises(MeasureError):
-        reduce(step_response(final=0.7))
+        reduce(columns)
 
 
 @pytest.mark.parametrize("output_edge", ["rise", "fall"])

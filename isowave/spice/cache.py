@@ -39,9 +39,14 @@ def spiceinit_paths(spiceinit, env):
     return osdi, sourcepath
 
 
-def reached_files(deck_text, sourcepath, deck_dir):
-    """Every file reached through .lib and .include, resolved along the sourcepath."""
-    found, queue = [], [(deck_text, Path(deck_dir))]
+def reached_files(deck_text, sourcepath, deck_dir=None):
+    """Every file reached through .lib and .include, resolved along the sourcepath.
+
+    A deck runs in a run folder of its own, so with no deck_dir its relative names
+    are looked up on the sourcepath only. Links are not resolved, because ngspice
+    looks for a nested include beside the path it was given.
+    """
+    found, queue = [], [(deck_text, Path(deck_dir) if deck_dir else None)]
     while queue:
         text, here = queue.pop()
         for line in text.splitlines():
@@ -49,29 +54,26 @@ def reached_files(deck_text, sourcepath, deck_dir):
             if not match:
                 continue
             name = Path(match.group(1) or match.group(2))
-            candidates = [name] if name.is_absolute() else [here / name] + [folder / name for folder in sourcepath]
+            if name.is_absolute():
+                candidates = [name]
+            else:
+                candidates = ([here / name] if here else []) + [folder / name for folder in sourcepath]
             target = next((path for path in candidates if path.is_file()), None)
             if target is None:
                 raise FileNotFoundError(f"{name} is not on the sourcepath")
-            target = target.resolve()
+            target = Path(os.path.abspath(target))
             if target not in found:
                 found.append(target)
                 queue.append((target.read_text(errors="replace"), target.parent))
     return found
 
 
-@lru_cache(maxsize=None)
-def _file_digest(path, size, mtime):
+def file_digest(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for block in iter(lambda: handle.read(1 << 20), b""):
             digest.update(block)
     return digest.hexdigest()
-
-
-def file_digest(path):
-    stat = os.stat(path)
-    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
 
 
 @lru_cache(maxsize=None)
@@ -83,7 +85,7 @@ def ngspice_version():
     return lines[0].strip()
 
 
-def environment_digest(header_text, spiceinit, env, deck_dir="."):
+def environment_digest(header_text, spiceinit, env, deck_dir=None):
     """Digest of everything outside the deck that a run depends on."""
     osdi, sourcepath = spiceinit_paths(spiceinit, env)
     digest = hashlib.sha256()

@@ -1,0 +1,174 @@
+isowave design review
+=====================
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed before design work by reviewers who had the requirements and the plan only.
+Each finding below is given with its failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. A finding whose part is not built yet names the issue that builds it
+and stands on the open-items list (signoff/pending) until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A ``tran`` aborted inside an ``alter`` loop leaves the previous point's wrdata file in place
+       and ngspice exits with 0.
+     - serious
+     - ``destroy all`` before each analysis, one file a point carrying its index in a column, a check
+       that the file ends at the stop time, and a log scan for "error", "aborted", "too small" and
+       "singular".
+     - tests/test_engine.py (aborted point fails the run and is not cached; truncated, stale and
+       short files are refused)
+   * - R2
+     - One pull-up and pull-down pair per pin cannot hold the side states of a21oi_1 and mux2_1.
+     - serious
+     - The macromodel is fitted per arc state. The NLDM flow already keys every run by arc state
+       (pin, side state, edge).
+     - drive issue (3) and the multi-input cells; open items brief:drive and brief:cell:*
+   * - R3
+     - A fixed switching time cannot follow the input slew.
+     - serious
+     - The switch is driven by the input voltage through a fitted transfer and lag.
+     - drive issue (3); open item brief:drive
+   * - R4
+     - The 150 C library either fails to build or claims 125 C.
+     - serious
+     - Units, thresholds and grids come from the 125 C file, the name, temperatures and an
+       extrapolation comment from the corner.
+     - tests/test_kit.py::test_hot150_is_extrapolated_from_125, tests/test_views.py (a 150 C
+       library reads 150 in OpenSTA), and the sign-off of the hot150 library in CI
+   * - R5
+     - OpenSTA reads ECSM groups silently, so the sidecar rule never fires.
+     - serious
+     - CI reads every written library in OpenSTA and fails on any warning. ECSM playback comes
+       with the waveforms.
+     - isowave.views in .ci/run, tests/test_views.py; ECSM part: open item brief:ecsm:waveforms
+   * - R6
+     - A low-frequency pi check cannot see R or the near and far split.
+     - serious
+     - y1, y2 and y3 against the full net's ``.ac`` moments and OpenSTA's reduction.
+     - net issue (4); open item brief:net
+   * - R7
+     - A cell left out of the library breaks correlate.
+     - serious
+     - A left-out driver or sink is reported as a listed miss by name.
+     - correlate issue; open item brief:correlate
+   * - R8
+     - The cache key missed the device model code.
+     - serious
+     - The key covers the ngspice version, the ``.spiceinit``, every OSDI file it loads and every
+       file reached through ``.lib`` and ``.include`` along the sourcepath.
+     - tests/test_engine.py (one changed byte in a copied psp103.osdi changes the key)
+   * - R9
+     - 45 minutes on eight cores does not fit 60 minutes on two.
+     - serious
+     - CI builds the whole first library and is timed pinned to two cores.
+     - ``taskset -c 0,1`` run of .ci/run, recorded in doc/results.md
+   * - R10
+     - The ECSM bound was judged over a span that ECSM cannot hold (a bump beyond the rail).
+     - serious
+     - The out-of-swing bump is measured for every arc and edge and reported as its own figure.
+     - ecsm summary (bump column) in build/reports/ecsm/summary.md; bound on playback waits for
+       brief:ecsm:waveforms
+   * - R11
+     - The shipped 7x7 grid is too coarse for 5% or 2 ps between points (inv_2 at hot125).
+     - serious
+     - Points are added where a check point misses, and never moved. The report lists them.
+     - tests/test_grid.py::test_summary_lists_added_points and the refinement tests; the added
+       points of every cell and corner in doc/results.md
+   * - R12
+     - A step-input wire metric made the clean model fail and the planted fault pass.
+     - serious
+     - Run A drives the full RC with the macromodel's pin waveform.
+     - correlate issue; open items brief:correlate and brief:fault:pi_capacitor_swap
+   * - R13
+     - A one-pole fit of the reflection reads C 10.8% high on inv_2.
+     - serious
+     - 1 mV step, and the same network fitted to rho(t) and the ``.ac`` admittance.
+     - drive issue (3); open item brief:drive
+   * - M1
+     - Raw wrdata files would fill the build folder that the sign-off copies for every fault.
+     - minor
+     - Each point is reduced to crossing times and charges, and its file is deleted.
+     - isowave/spice/run.py; build/cache holds only the compact records
+   * - M2
+     - A cap-only node makes the conductance matrix singular.
+     - minor
+     - Failed nets are skipped by the reduction and non-finite values fail.
+     - net issue (4); open item brief:net
+   * - M3
+     - One undriven net wiped out the whole check report.
+     - minor
+     - Every net is reported.
+     - net issue (4); open item brief:net
+   * - M4
+     - A stop time taken from a grid neighbour does not exist on a cold cache.
+     - minor
+     - The stop time comes from the static bench's drive current at vdd/2 and the load, with one
+       rerun at twice the stop time.
+     - tests/test_engine.py (rerun and the refusal after it)
+   * - M5
+     - xnor2_1's unconditioned arc in the shipped table follows the faster side state.
+     - minor
+     - The slowest side state is written, as the sign-off requires.
+     - tests/test_arcs.py (slowest, unequal values in both orders); the xnor2_1 cell waits for
+       brief:cell:sg13g2_xnor2_1
+
+2. Second review of the plan
+----------------------------
+
+A second set of cases was found by reading the plan. Each was run on the shortest simulation that
+could show it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - The macromodel selects its arc by the side inputs only, so it cannot tell which pin or edge
+       moves on nand3_1 at A = B = C = 1.
+     - serious
+     - Holds for the plan. The drive subcircuit must select its static sources by the full input
+       vector, detect the moving pin and its edge, and hold that arc's timing until the output
+       settles. A check with successive edges on different pins is added to the drive gate.
+     - not built yet; open item review2:1:drive_edge_select
+   * - 2
+     - One input-controlled weight on full-drive curves cannot fit light and heavy loads.
+     - serious
+     - Holds for the plan. On inv_2 at hot125 the DC transfer crosses 80% to 20% of the swing
+       between 524 mV and 568 mV of input, and at 610 mV of input the net pull-down current at
+       vdd/2 is 6.9% of its full-drive value, so a weight that tracks the transfer is far too
+       strong there (run: ``ngspice -b tests/cases/review2_inv2_transfer.sp``). The static
+       sources must also be swept at intermediate input voltages.
+     - not built yet; open item review2:2:drive_partial_input
+   * - 3
+     - Cached results survive a change to the measurement code or thresholds.
+     - serious
+     - Fixed. The key includes a digest of measure.py, the stored levels and the thresholds.
+     - tests/test_engine.py (a changed threshold changes the key)
+   * - 4
+     - Check points at one axis's midpoints leave cell centres untested.
+     - serious
+     - Fixed. The centre of every cell of the written grid is checked, and every interval is
+       checked at its arithmetic mean as well as its geometric midpoint, because bilinear lookup
+       errs most near the mean.
+     - tests/test_grid.py (check-point tests); the check-point benches of signoff/isowave.toml
+   * - 5
+     - Only mux2_1 is ever checked as the driver of an RC net.
+     - serious
+     - Holds for the plan. A net is generated for each of the six driver cells, and correlate
+       fails when the named cell drives no net.
+     - not built yet; open item review2:5:correlate_every_driver

@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# test_results.py  Kit medians and the results page
+# ------------------------------------------------------------------------------
+import pytest
+
+from isowave import results
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def write_reference(folder, rows, corner="hot125"):
+    path = folder / f"reference.{corner}.csv"
+    path.write_text(HEADER + "".join(f"{cell},A-Y,combinational,cell_rise,0 0,{own},{kit}\n"
+                                     for cell, own, kit in rows))
+    return path
+
+
+def test_median_of_relative_errors(tmp_path):
+    # 10%, 30% and 20% apart, in that order
+    write_reference(tmp_path, [("c", 110, 100), ("c", 70, 100), ("c", 120, 100)])
+    assert results.kit_medians(tmp_path, "hot125")["c"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_median_of_two_cells_kept_apart(tmp_path, order):
+    rows = {1: ("a", 105, 100), 2: ("b", 150, 100)}
+    write_reference(tmp_path, [rows[order[0]], rows[order[1]]])
+    medians = results.kit_medians(tmp_path, "hot125")
+    assert medians["a"] == pytest.approx(5.0)
+    assert medians["b"] == pytest.approx(50.0)
+
+
+def test_missing_reference_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.kit_medians(tmp_path, "typ25")
+
+
+def test_garbled_reference_fails(tmp_path):
+    (tmp_path / "reference.hot125.csv").write_text(HEADER + "c,A-Y,combinational,cell_rise,0 0,abc,100\n")
+    with pytest.raises(ValueError):
+        results.kit_medians(tmp_path, "hot125")
+
+
+def summary(cell="sg13g2_inv_2", corner="hot125", kit_table=True):
+    return [{
+        "cell": cell, "corner": corner, "kit_table": kit_table,
+        "slews": [1e-11, 2e-11], "loads": [1e-15, 2e-15, 4e-15],
+        "added_slews": [], "added_loads": [2e-15],
+        "worst": {"error_pct": -3.0, "error": -1.5e-12, "figure": "delay", "edge": "rise", "ratio": 0.75},
+    }]
+
+
+def test_page_names_added_points_and_median(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    text = results.render(summary(), {"verdict": "SIGNOFF PASS", "figures": {"spec.x": 1.0}}, tmp_path, 600, "ci")
+    assert "| sg13g2_inv_2 | hot125 | 2x3 | none | 2.00 |" in text
+    assert "10.0%" in text and "75%" in text
+    assert "10.0 minutes" in text
+
+
+def test_page_without_kit_table_says_so(tmp_path):
+    text = results.render(summary(corner="hot150", kit_table=False), {"figures": {}}, tmp_path, None, "ci")
+    assert "no kit table" in text
+
+
+def test_page_with_a_cell_missing_from_the_reference_fails(tmp_path):
+    write_reference(tmp_path, [("sg13g2_buf_8", 110, 100)])
+    with pytest.raises(KeyError):
+        results.render(summary(), {"figures": {}}, tmp_path, None, "ci")
