@@ -25,8 +25,9 @@ and stands on the open-items list (signoff/pending) until then.
      - ``destroy all`` before each analysis, one file a point carrying its index in a column, a check
        that the file ends at the stop time, and a log scan for "error", "aborted", "too small" and
        "singular".
-     - tests/test_engine.py (aborted point fails the run and is not cached; truncated, stale and
-       short files are refused)
+     - tests/test_engine.py::test_aborted_transient_fails_run (not cached either),
+       test_log_error_fails_although_ngspice_exits_zero and the test_wrdata_* cases (truncated,
+       stale and short files are refused)
    * - R2
      - One pull-up and pull-down pair per pin cannot hold the side states of a21oi_1 and mux2_1.
      - serious
@@ -43,14 +44,16 @@ and stands on the open-items list (signoff/pending) until then.
      - serious
      - Units, thresholds and grids come from the 125 C file, the name, temperatures and an
        extrapolation comment from the corner.
-     - tests/test_kit.py::test_hot150_is_extrapolated_from_125, tests/test_views.py (a 150 C
-       library reads 150 in OpenSTA), and the sign-off of the hot150 library in CI
+     - tests/test_kit.py::test_hot150_is_extrapolated_from_125,
+       tests/test_views.py::test_library_temperature_comes_back (150 C reads 150 in OpenSTA), the
+       OpenSTA read of build/lib/isowave_sg13g2_hot150.lib in CI, and its sign-off
    * - R5
      - OpenSTA reads ECSM groups silently, so the sidecar rule never fires.
      - serious
      - CI reads every written library in OpenSTA and fails on any warning. ECSM playback comes
        with the waveforms.
-     - isowave.views in .ci/run, tests/test_views.py; ECSM part: open item brief:ecsm:waveforms
+     - ``python -m isowave.views`` in .ci/run, tests/test_views.py::test_warning_fails; ECSM part:
+       open item brief:ecsm:waveforms
    * - R6
      - A low-frequency pi check cannot see R or the near and far split.
      - serious
@@ -66,7 +69,8 @@ and stands on the open-items list (signoff/pending) until then.
      - serious
      - The key covers the ngspice version, the ``.spiceinit``, every OSDI file it loads and every
        file reached through ``.lib`` and ``.include`` along the sourcepath.
-     - tests/test_engine.py (one changed byte in a copied psp103.osdi changes the key)
+     - tests/test_engine.py::test_osdi_byte_changes_point_key, test_osdi_byte_changes_digest and
+       test_included_file_byte_changes_digest
    * - R9
      - 45 minutes on eight cores does not fit 60 minutes on two.
      - serious
@@ -114,12 +118,14 @@ and stands on the open-items list (signoff/pending) until then.
      - minor
      - The stop time comes from the static bench's drive current at vdd/2 and the load, with one
        rerun at twice the stop time.
-     - tests/test_engine.py (rerun and the refusal after it)
+     - tests/test_engine.py::test_unsettled_output_reruns_at_twice_stop and
+       test_unsettled_at_twice_stop_raises
    * - M5
      - xnor2_1's unconditioned arc in the shipped table follows the faster side state.
      - minor
      - The slowest side state is written, as the sign-off requires.
-     - tests/test_arcs.py (slowest, unequal values in both orders); the xnor2_1 cell waits for
+     - tests/test_arcs.py (slowest, unequal values in both orders) and
+       tests/test_gate.py::test_slowest_state_is_compared; the xnor2_1 cell waits for
        brief:cell:sg13g2_xnor2_1
 
 2. Second review of the plan
@@ -158,7 +164,8 @@ could show it, where the part exists.
      - Cached results survive a change to the measurement code or thresholds.
      - serious
      - Fixed. The key includes a digest of measure.py, the stored levels and the thresholds.
-     - tests/test_engine.py (a changed threshold changes the key)
+     - tests/test_engine.py::test_reduction_digest_follows_threshold and
+       test_point_key_follows_library_thresholds
    * - 4
      - Check points at one axis's midpoints leave cell centres untested.
      - serious

@@ -40,7 +40,7 @@ def summary_rows(results):
         grid = result.grid
         rows.append({
             "cell": result.cell.name,
-            "corner": result.corner.name,
+            "corner": result.corner.name + (" (extrapolated models)" if result.corner.extrapolated else ""),
             "grid": f"{len(grid.slews)}x{len(grid.loads)}",
             "added slews (ps)": " ".join(f"{value * 1e12:.1f}" for value in grid.added_slews) or "none",
             "added loads (fF)": " ".join(f"{value * 1e15:.2f}" for value in grid.added_loads) or "none",

@@ -91,6 +91,7 @@ def yosys_map(lib, design, top):
             steps.append(f"insbuf -buf {name} {pin} {output}")
         steps += ["opt_clean", f"stat -liberty {lib}", "select -assert-none t:$_*_",
                   "select -assert-min 1 t:sg13g2_*", "tee -o mapped.txt stat"]
+        # ABC can hang under a long TMPDIR, so a short one is given
         env = dict(os.environ, TMPDIR="/tmp")
         code, output = _run(["yosys", "-q", "-p", "; ".join(steps)], env=env, cwd=work)
         mapped = (Path(work) / "mapped.txt").read_text() if (Path(work) / "mapped.txt").is_file() else ""

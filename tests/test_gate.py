@@ -5,6 +5,7 @@ import dataclasses
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from isowave import arcs, ecsm, gate
@@ -180,3 +181,17 @@ def test_bench_on_an_unknown_corner_fails(small_library, monkeypatch):
     bench_environment(monkeypatch, small_library, "corner")
     monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     assert gate.main(["--cell", "sg13g2_inv_2", "--lib", str(small_library["lib"])]) == 2
+
+
+def test_written_tables_read_back(small_library):
+    from isowave.kit import LibertyFile
+    from isowave.liberty.tables import read_timing_tables
+
+    library = LibertyFile(small_library["lib"])
+    (tables,) = read_timing_tables(library, "sg13g2_inv_2")
+    (arc,) = small_library["result"].arcs
+    for edge in ("rise", "fall"):
+        assert np.allclose(tables[f"cell_{edge}"], arc.delay[edge], rtol=1e-5, atol=0)
+        assert np.allclose(tables[f"{edge}_transition"], arc.slew[edge], rtol=1e-5, atol=0)
+    assert library.cell("sg13g2_inv_2").loads == pytest.approx([1e-15, 2e-15])
+    assert library.header["nom_temperature"] == 125

@@ -276,7 +276,7 @@ def result(grid_used, passed=True):
     worst = {"error_pct": -2.5, "error": -1.5e-12, "figure": "delay", "edge": "rise", "ratio": 0.75}
     return SimpleNamespace(
         cell=SimpleNamespace(name="sg13g2_inv_2"),
-        corner=SimpleNamespace(name="typ25"),
+        corner=SimpleNamespace(name="typ25", extrapolated=False),
         grid=grid_used,
         checks=[{}] * 23,
         worst=worst,
@@ -308,3 +308,9 @@ def test_summary_row_fields():
     assert rows[0]["worst error"] == "-2.50% (-1.50 ps), delay rise"
     assert rows[0]["use of bound"] == "75%"
     assert rows[0]["out-of-swing bump (mV)"] == "rise 12.0 fall 4.0"
+
+
+def test_summary_marks_extrapolated_corner():
+    row_result = result(grid())
+    row_result.corner = SimpleNamespace(name="hot150", extrapolated=True)
+    assert report.summary_rows([row_result])[0]["corner"] == "hot150 (extrapolated models)"

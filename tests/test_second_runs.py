@@ -118,3 +118,41 @@ print total
     second = run_deck(kit, tmp_path / "op", deck)["total"]
     assert first == pytest.approx(second, rel=0.01)
     assert first > 0
+
+
+# ------------------------------------------------------------------------------
+# Out-of-swing bump
+# ------------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_bump_against_a_measured_maximum(setup, tmp_path):
+    """Excursion above vdd before a falling output's midpoint, by ngspice's own max."""
+    kit, corner, cell, bench = setup
+    slew, load = cell.slews[0], cell.loads[0]
+    engine = Engine(kit, build=tmp_path / "engine", jobs=1)
+    state = next(state for state in arcs.arc_states(cell, cell.arcs[0]) if state.output_edge == "fall")
+    drive = ecsm.drive_currents(engine, bench, [state])
+    (first,) = ecsm.run_settled(engine, bench, [(state, slew, load, drive[state])])
+    half = first["out"][measure.level_key(0.5)]
+
+    full = bench.full_ramp(slew, "rise")
+    deck = f"""* bump by max
+.lib cornerMOSlv.lib {corner.model_section}
+.include sg13g2_stdcell.spice
+.temp {corner.temp:g}
+.option reltol=1e-4
+vvdd vdd 0 {corner.vdd:g}
+vvss vss 0 0
+va a 0 pulse(0 {corner.vdd:g} 10p {full:g} {full:g} 1 2)
+xdut y a vdd vss sg13g2_inv_2
+cload y 0 {load:g}
+.control
+set num_threads=1
+tran 1p {half * 1.2:g} 0 1p
+meas tran peak max v(y) from=0 to={half:g}
+.endc
+.end
+"""
+    second = run_deck(kit, tmp_path / "bump", deck)["peak"] - corner.vdd
+    assert first["bump"] == pytest.approx(second, rel=0.02), (first["bump"], second)
+    assert 0.01 < first["bump"] < 0.3

@@ -105,6 +105,17 @@ class LibertyWriter:
     # Cells
     # ------------------------------------------------------------------------------
 
+    def _open_arc(self, group, arc):
+        self._put(3, f"{group} () {{")
+        self._put(4, f'related_pin : "{arc.related_pin}";')
+        if arc.when:
+            self._put(4, f'when : "{arc.when}";')
+        if group == "timing":
+            if arc.sdf_cond:
+                self._put(4, f'sdf_cond : "{arc.sdf_cond}";')
+            self._put(4, f"timing_sense : {arc.timing_sense};")
+            self._put(4, f"timing_type : {arc.timing_type};")
+
     def _cell(self, result, area):
         cell, grid = result.cell, result.grid
         slews, loads = grid.slews, grid.loads
@@ -128,31 +139,16 @@ class LibertyWriter:
             self._put(3, f'function : "{function}";')
             self._put(3, f"max_capacitance : {_g(max(loads) / self.cap)};")
             self._put(3, f"min_capacitance : {_g(min(loads) / self.cap)};")
-            for tables in result.arcs:
-                arc = tables.arc
-                if arc.output != output:
-                    continue
-                self._put(3, "timing () {")
-                self._put(4, f'related_pin : "{arc.related_pin}";')
-                if arc.when:
-                    self._put(4, f'when : "{arc.when}";')
-                if arc.sdf_cond:
-                    self._put(4, f'sdf_cond : "{arc.sdf_cond}";')
-                self._put(4, f"timing_sense : {arc.timing_sense};")
-                self._put(4, f"timing_type : {arc.timing_type};")
+            mine = [tables for tables in result.arcs if tables.arc.output == output]
+            for tables in mine:
+                self._open_arc("timing", tables.arc)
                 for edge in ("rise", "fall"):
                     if edge in tables.delay:
                         self._table(4, f"cell_{edge}", delay_template, slews, loads, tables.delay[edge], self.time)
                         self._table(4, f"{edge}_transition", delay_template, slews, loads, tables.slew[edge], self.time)
                 self._put(3, "}")
-            for tables in result.arcs:
-                arc = tables.arc
-                if arc.output != output:
-                    continue
-                self._put(3, "internal_power () {")
-                self._put(4, f'related_pin : "{arc.related_pin}";')
-                if arc.when:
-                    self._put(4, f'when : "{arc.when}";')
+            for tables in mine:
+                self._open_arc("internal_power", tables.arc)
                 for edge in ("rise", "fall"):
                     if edge in tables.energy:
                         self._table(4, f"{edge}_power", power_template, slews, loads, tables.energy[edge], self.energy)

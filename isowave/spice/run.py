@@ -2,6 +2,7 @@
 # run.py  Run folders, ngspice batch runs and wrdata reading
 # ------------------------------------------------------------------------------
 import hashlib
+import io
 import re
 import shutil
 import subprocess
@@ -51,15 +52,18 @@ def read_wrdata(path, index, vectors):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
+    text = path.read_text()
+    header, _, body = text.partition("\n")
+    names = header.split()
+    if not body.strip():
         raise MeasureError(f"{path.name} holds no data")
-    names = lines[0].split()
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path.name} is truncated")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+        data = np.loadtxt(io.StringIO(body), ndmin=2)
     except ValueError:
         raise MeasureError(f"{path.name} has an unreadable line") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
+    if data.shape[1] != len(names):
         raise MeasureError(f"{path.name} is truncated")
     columns = {name: data[:, number] for number, name in enumerate(names)}
     if "point" not in columns or not np.all(columns["point"] == index):

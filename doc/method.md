@@ -35,8 +35,8 @@ between samples. The measured figures are defined below.
 | bump | largest excursion beyond the starting rail before the output reaches its midpoint |
 
 Leakage counts the inputs as well as the supply, because gate leakage from an input held high is
-drawn from the driving cell. At cold_m40 this is five times the supply's own part for sg13g2_inv_2
-with A high.
+drawn from the driving cell. For sg13g2_inv_2 with A high at cold_m40 the input's part is several
+times the supply's.
 
 A point counts as settled when the output lies within 1% of vdd of its final rail and the mean
 supply and input currents over the last tenth of the run are below 1% of their peaks. The currents
@@ -47,8 +47,11 @@ not settled is run once more with twice the stop time, and is a failed run if it
 ## 3. Grids and check points
 
 The written grid holds every index point of the shipped table. Check points are never part of the
-grid that is fitted. They are the geometric midpoint of every interval on each axis at every grid
-point of the other axis, and the centre of every cell of the grid.
+grid that the tables are read from. Every interval of each axis is checked at its geometric
+midpoint and at its arithmetic mean, at every grid point of the other axis, and every cell of the
+grid is checked at both of its centres. The arithmetic mean is included because bilinear lookup
+errs most near the middle of an interval in linear measure, which is where a timing tool's own
+between-point checks fall.
 
 Each check compares the table, read as a timing tool reads it (bilinear in the index values), with
 the ngspice figure at that point. The bound is 5% or 2 ps, whichever is larger. Where a check point
