@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import csv
 import io
+import os
 
 from .files import write_atomic
 
@@ -99,5 +100,7 @@ def histogram(path, result):
         axis.set_xlabel("table - ngspice (%)")
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
+    temporary = path.with_name(f".{path.name}.part")
+    figure.savefig(temporary, dpi=80, format="png")
     plt.close(figure)
+    os.replace(temporary, path)

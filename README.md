@@ -34,6 +34,12 @@ The options shared by all subcommands are listed below.
 | --no-cache | off | simulate again where a cached result exists |
 | --keep-waves | off | keep the raw wrdata files |
 
+Each cell is checked against fresh ngspice runs at points between its grid points, and points are
+added to its grid where a check misses 5% or 2 ps. A cell that still misses is left out of that
+corner's library, and the command names it on stderr with its worst error. The summary table is
+printed and written to build/reports/ecsm/, with a CSV of every check point and an error histogram
+for each cell and corner.
+
 Exit code 2 means bad input (an unknown cell, corner or kit, an empty cell list, a missing kit
 file), with one line on stderr and nothing written. Exit code 1 means a failed ngspice run, with
 its deck named.
