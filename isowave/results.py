@@ -29,7 +29,7 @@ def kit_medians(folder, corner):
     return {cell: 100 * statistics.median(values) for cell, values in errors.items()}
 
 
-def render(summary, report, models, ci_seconds, ci_command):
+def render(summary, report, models, ci_seconds, ci_command, note=""):
     commit = _git("rev-parse", "--short", "HEAD")
     dirty = " with uncommitted changes" if _git("status", "--porcelain", "--untracked-files=no") else ""
     today = date.today().isoformat()
@@ -70,7 +70,7 @@ def render(summary, report, models, ci_seconds, ci_command):
         "",
         "## 2. Sign-off",
         "",
-        f"The sign-off ended `{report.get('verdict', 'no verdict')}`. Its corner medians against the kit's",
+        f"The sign-off's verdict was {report.get('verdict', 'missing')}. Its corner medians against the kit's",
         "tables and the worst use of bound of the project's check-point benches are listed below.",
         "",
         "| figure | value |",
@@ -82,10 +82,12 @@ def render(summary, report, models, ci_seconds, ci_command):
         "",
         "## 3. CI time",
         "",
-        f"`{ci_command}` took {ci_seconds / 60:.1f} minutes of wall time." if ci_seconds
-        else "CI was not timed in this run.",
-        "",
+        f"`{ci_command}` on a clean clone with an empty HOME took {ci_seconds / 60:.1f} minutes of wall time."
+        if ci_seconds else "CI was not timed in this run.",
     ]
+    if note:
+        lines.append(note)
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -94,6 +96,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--ci-seconds", type=float, default=None)
     parser.add_argument("--ci-command", default="taskset -c 0,1 bash .ci/run")
+    parser.add_argument("--note", default="", help="a sentence added under the CI time")
     arguments = parser.parse_args(argv)
     build = Path(arguments.build)
     summary_path = build / "reports" / "ecsm" / "summary.json"
@@ -106,7 +109,7 @@ def main(argv=None):
     report = json.loads(report_path.read_text())
     try:
         text = render(summary, report, build / "signoff" / "isowave" / "models",
-                      arguments.ci_seconds, arguments.ci_command)
+                      arguments.ci_seconds, arguments.ci_command, arguments.note)
     except (FileNotFoundError, KeyError) as error:
         sys.stderr.write(f"results: {error}\n")
         return 1

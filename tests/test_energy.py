@@ -1,17 +1,10 @@
 # ------------------------------------------------------------------------------
 # test_energy.py  Supply and internal energy against C vdd^2
 # ------------------------------------------------------------------------------
-from pathlib import Path
-
 import pytest
 
 from isowave import arcs, ecsm, measure
-from isowave.benches import CellBench
-from isowave.kit import Kit
 from isowave.spice.run import Engine
-
-REPOSITORY = Path(__file__).resolve().parent.parent
-LIMITS = REPOSITORY / "signoff" / "isowave.limits.toml"
 
 VDD = 1.08
 LOAD = 600e-15
@@ -21,14 +14,6 @@ SLEW = 18.6e-12
 # ------------------------------------------------------------------------------
 # Records
 # ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def setup():
-    kit = Kit("ihp-sg13g2")
-    corner = kit.corner("hot125", LIMITS)
-    cell = kit.shipped(corner).cell("sg13g2_inv_2")
-    return kit, corner, cell, CellBench(kit, corner, cell)
-
 
 @pytest.fixture(scope="module")
 def records(setup, tmp_path_factory):

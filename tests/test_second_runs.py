@@ -1,31 +1,16 @@
 # ------------------------------------------------------------------------------
-# test_second_runs.py  Pin capacitance and leakage by a second bench
+# test_second_runs.py  Pin capacitance, leakage and bump by second benches
 # ------------------------------------------------------------------------------
-import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from isowave import arcs, ecsm, measure
-from isowave.benches import CellBench
-from isowave.kit import Kit
 from isowave.spice.run import Engine
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-LIMITS = REPOSITORY / "signoff" / "isowave.limits.toml"
-
 CHARGE_CURRENT = 1e-6            # 1 uA into the pin, so a few fF takes some ns
-
-
-@pytest.fixture(scope="module")
-def setup():
-    kit = Kit("ihp-sg13g2")
-    corner = kit.corner("hot125", LIMITS)
-    cell = kit.shipped(corner).cell("sg13g2_inv_2")
-    return kit, corner, cell, CellBench(kit, corner, cell)
 
 
 def run_deck(kit, folder, text):
