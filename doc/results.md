@@ -3,7 +3,7 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-19 at commit e27f68c by `make lib`
+The figures below were made on 2026-12-19 at commit 58521f5 by `make lib`
 (`isowave ecsm cells.txt -o build/lib`) and `signoff run signoff/isowave.toml`.
 The worst check-point error is the largest error of a delay or slew table against
 ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.
@@ -38,5 +38,4 @@ tables and the worst use of bound of the project's check-point benches are liste
 
 ## 3. CI time
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 8.9 minutes of wall time.
-Other runs shared the machine during part of this CI run, so the time is an upper bound.
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 9.6 minutes of wall time.
