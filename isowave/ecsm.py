@@ -84,54 +84,38 @@ def run_settled(engine, bench, jobs_list):
     return records
 
 
-def _drive_points(bench, states):
+def static_figures(engine, bench, states, cell=None):
+    """Drive current at vdd/2 for each state's final vector and, given a cell, its
+    leakage per when state, from one static script."""
     vectors = {}
     for state in states:
         levels = state.end_levels()
         vectors[tuple(sorted(levels.items()))] = levels
     keys = list(vectors)
-    return keys, [bench.static_point(vectors[key], f"drive {key}", True) for key in keys]
+    points = [bench.static_point(vectors[key], f"drive {key}", True) for key in keys]
+    rows = []
+    for when in cell.leakage_whens if cell else ():
+        for levels in arcmod.leakage_vectors(cell, when):
+            rows.append((when, levels))
+            points.append(bench.static_point(levels, f"leakage {when}", False))
+    records = engine.run(points)
 
-
-def _drive_map(bench, states, keys, records):
     currents = {}
     for key, record in zip(keys, records):
         current = abs(record["iprobe"])
         if not current > 0:
             raise RunError(f"{bench.cell.name}: no drive current at {key}")
         currents[key] = current
-    return {state: currents[tuple(sorted(state.end_levels().items()))] for state in states}
+    drive = {state: currents[tuple(sorted(state.end_levels().items()))] for state in states}
 
-
-def _leakage_points(bench, cell):
-    rows, points = [], []
-    for when in cell.leakage_whens:
-        for levels in arcmod.leakage_vectors(cell, when):
-            rows.append((when, levels))
-            points.append(bench.static_point(levels, f"leakage {when}", False))
-    return rows, points
-
-
-def _leakage_map(bench, rows, records):
     power = {}
-    for (when, levels), record in zip(rows, records):
+    for (when, levels), record in zip(rows, records[len(keys):]):
         power.setdefault(when, []).append(bench.static_power(record, levels))
-    return [(when, sum(values) / len(values)) for when, values in power.items()]
+    return drive, [(when, sum(values) / len(values)) for when, values in power.items()]
 
 
 def drive_currents(engine, bench, states):
-    """Output current at vdd/2 with the inputs at each state's final vector."""
-    keys, points = _drive_points(bench, states)
-    return _drive_map(bench, states, keys, engine.run(points))
-
-
-def static_figures(engine, bench, cell, states):
-    """Drive currents and leakage per when state, from one static script."""
-    keys, drive_points = _drive_points(bench, states)
-    rows, leakage_points = _leakage_points(bench, cell)
-    records = engine.run(drive_points + leakage_points)
-    drive = _drive_map(bench, states, keys, records[:len(drive_points)])
-    return drive, _leakage_map(bench, rows, records[len(drive_points):])
+    return static_figures(engine, bench, states)[0]
 
 
 # ------------------------------------------------------------------------------
@@ -213,7 +197,7 @@ def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
     bench = CellBench(kit, corner, cell)
     arc_states = [(arc, arcmod.arc_states(cell, arc)) for arc in cell.arcs]
     all_states = list(dict.fromkeys(state for _, states in arc_states for state in states))
-    drive, leak = static_figures(engine, bench, cell, all_states)
+    drive, leak = static_figures(engine, bench, all_states, cell)
 
     grid = Grid(tuple(cell.slews), tuple(cell.loads))
     measured, history = {}, []
