@@ -179,3 +179,88 @@ could show it, where the part exists.
      - Holds for the plan. A net is generated for each of the six driver cells, and correlate
        fails when the named cell drives no net.
      - not built yet; open item review2:5:correlate_every_driver
+
+3. Review of the first library
+------------------------------
+
+The first library (commit 0ace614) was run against cases that it had not been tested on. Each row
+below gives the failing case as it was run on that commit. Every test named here fails on 0ace614
+and passes after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - Pin capacitance integrated the input current over the whole run, so every grid point of
+       inv_2 A at hot125 read 6.33 fF, while the charge drawn during the input ramp is 4.49 fF
+       (18.6 ps, 600 fF) to 6.33 fF (slowest ramp). The written pins were 14% to 31% above the
+       figure a driver sees during its own edge.
+     - serious
+     - The charge is taken from the start to the end of the input ramp, rise and fall apart, and
+       the median over the grid is written with the grid's minimum and maximum as the range.
+       inv_2 A at hot125 now reads 5.35 fF rise (4.59 to 6.33) and 5.17 fF fall (4.49 to 6.33).
+     - tests/test_second_runs.py::test_pin_capacitance_against_ngspice_integral (a separate deck
+       integrated by ngspice's own ``meas integ`` over the same window, each edge against its own
+       figure) and test_pin_capacitance_is_less_than_the_whole_run; tests/test_measure.py window
+       and ramp-charge cases
+   * - 2
+     - Internal energy took leakage from the first and last samples of the supply current, which
+       ring between -30 and +103 nA against 0.25 to 0.87 nA of leakage. inv_2 rising at 18.6 ps
+       into 600 fF read 6.48, 6.59 and 6.66 fJ at 1, 2 and 4 times the stop time.
+     - minor
+     - Leakage is the static bench's supply current with the output open, at the start vector up
+       to the input's 50% crossing and at the end vector after it. The same point now reads
+       6.5261 fJ at all three stop times.
+     - tests/test_energy.py::test_internal_energy_does_not_follow_stop_time and the static-supply
+       cases; tests/test_measure.py energy cases
+   * - 3
+     - The cache key digested measure.py only, a record ``{}`` failed every later run with
+       ``KeyError: 'settled'``, and a record with its crossing times scaled by 1.5 was used
+       silently (typ25 inv_2 grew to a 22x17 grid and was left out at +611.81%, exit code 0).
+     - serious
+     - The key covers measure.py, benches.py, spice/script.py (control block and wrdata reader)
+       and every deck template. Each stored file holds a digest of its record, and a file that is
+       not JSON, fails its digest or lacks a field is simulated again with one line on stderr.
+     - tests/test_records.py::test_damaged_record_is_simulated_again (empty and scaled),
+       test_transient_record_lacking_a_field_is_simulated_again,
+       test_reduction_digest_follows_each_source and the store cases
+   * - 4
+     - SIGINT to the isowave process let every queued script run to the end (43.6 s more) and then
+       printed a traceback. Two runs on one build folder both failed, each reading the other's
+       run folders.
+     - serious
+     - SIGINT and SIGTERM end the ngspice processes that isowave started, by process id, start no
+       further script, and exit with 130 or 143 and one line. Outputs are written under a temporary
+       name and renamed. A second run on a build folder in use exits with 2 at once, naming the
+       holder's process id (an flock on build/.isowave.lock).
+     - tests/test_interrupt.py::test_signal_ends_ngspice_and_keeps_outputs (SIGINT and SIGTERM),
+       test_second_run_on_a_busy_build_folder_is_refused and the lock cases
+   * - 5
+     - ``-o`` under a regular file simulated for 86 s and then raised NotADirectoryError, ``-o``
+       naming a file raised FileExistsError, ``--build`` under a file raised NotADirectoryError, and
+       a cell list holding the bytes FF FE 00 raised UnicodeDecodeError.
+     - minor
+     - Output and build paths are checked before the kit is read, and a cell list must be UTF-8
+       text with no NUL byte. Each case exits with 2 and one line, and writes nothing.
+     - tests/test_cli.py::test_output_under_a_file, test_output_is_a_file, test_build_under_a_file,
+       test_build_is_a_file, test_cell_list_not_utf8 and test_cell_list_with_a_nul_byte
+   * - 6
+     - The progress line named no cell or corner and its total grew from 8 to 223, a log got every
+       update joined by carriage returns, a run of one corner erased the summary of all four, the
+       worst-error column did not say that it ranks by share of the bound, the README left out
+       ``JOBS``, ``-o``, ``--kit``, ``--limits`` and where the outputs land, there was no
+       ``--version``, and the histograms had no y-axis label at 640x240.
+     - minor
+     - Progress is one line a stage (corner, cell and round) with that stage's fixed total, redrawn
+       on a terminal and printed at each tenth otherwise. Summaries are kept per corner under
+       build/reports/ecsm/CORNER/. The column reads "worst error, by share of bound". The README
+       lists every option, ``JOBS`` and the output folders, ``isowave --version`` prints the
+       version, and the histograms have both axes labelled at 500x400 a panel.
+     - tests/test_reports.py (progress, rounds named, summaries per corner, histogram, README),
+       tests/test_grid.py::test_summary_row_fields and tests/test_cli.py::test_version

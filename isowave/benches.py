@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
 # benches.py  Transient and static points of one cell and corner
 # ------------------------------------------------------------------------------
+import math
 from functools import partial
 
 from . import measure
 from .spice import cache
-from .spice.run import Point, template
+from .spice.run import RunError
+from .spice.script import Point, template
 
 RAMP_START = 10e-12              # input ramp starts after this delay
 SELF_LOAD_ESTIMATE = 10e-15      # output capacitance of the cell, for stop times only
@@ -23,6 +25,10 @@ def kit_models(corner):
 
 def _number(value):
     return f"{value:.6e}"
+
+
+def vector_key(levels):
+    return tuple(sorted(levels.items()))
 
 
 class CellBench:
@@ -52,6 +58,10 @@ class CellBench:
         self.transient_header = template("transient.sp").format(**fields)
         self.static_header = template("dc.sp").format(**fields)
 
+        # Supply current at each input vector with the output open, filled by the
+        # static script and taken as the leakage of the transients
+        self.static_supply = {}
+
     # ramps
     def full_ramp(self, slew, edge):
         lower = self.thresholds[f"slew_lower_threshold_pct_{edge}"]
@@ -80,7 +90,14 @@ class CellBench:
             voltage=_number(self.vdd / 2 if drive_half else 0.0),
             vectors=" ".join(roles.values()))
         return Point(self.static_header, body, list(roles.values()), roles, _reduce_static,
-                     self.reduction, label)
+                     self.reduction, label, missing=partial(fields_missing, names=tuple(roles)))
+
+    def keep_static_supply(self, levels, record):
+        """Supply current drawn at an input vector, from a static point with the output open."""
+        current = -record["ivdd"]
+        if not math.isfinite(current):
+            raise RunError(f"{self.cell.name}: no static supply current at {vector_key(levels)}")
+        self.static_supply[vector_key(levels)] = current
 
     def static_power(self, record, levels):
         """Power delivered by every source: the supply and the inputs held high."""
@@ -112,9 +129,20 @@ class CellBench:
             label=label, alters="\n".join(alters), load=_number(load), index="{index}", file="{file}",
             tstep=_number(t_max), tstop=_number(t_stop), tmax=_number(t_max), vectors=" ".join(vectors))
         roles = {"time": "time", "vin": vectors[0], "vout": vectors[1], "ivdd": vectors[2], "iin": vectors[3]}
+
+        # The window is read back from the stanza's own figures, so that the cache key covers it
+        start, full = float(_number(RAMP_START)), float(_number(full))
         reducer = partial(_reduce_transient, vdd=self.vdd, input_edge=state.input_edge,
-                          output_edge=state.output_edge, levels=self.levels, t_stop=t_stop)
-        return Point(self.transient_header, body, ["time"] + vectors, roles, reducer, self.reduction, label)
+                          output_edge=state.output_edge, levels=self.levels, t_stop=t_stop,
+                          ramp=(start, start + full))
+        return Point(self.transient_header, body, ["time"] + vectors, roles, reducer, self.reduction, label,
+                     missing=transient_missing)
+
+    def static_currents(self, state):
+        """Static supply currents at the state's start and end vectors, or None before the static run."""
+        start = self.static_supply.get(vector_key(state.start_levels()))
+        end = self.static_supply.get(vector_key(state.end_levels()))
+        return None if start is None or end is None else [start, end]
 
     # figures from records
     def delay(self, record, state):
@@ -134,5 +162,14 @@ def _reduce_static(columns):
     return {key: float(values[0]) for key, values in columns.items()}
 
 
-def _reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop):
-    return measure.reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop)
+def _reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp):
+    return measure.reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp)
+
+
+def fields_missing(record, names):
+    return [name for name in names if name not in record]
+
+
+def transient_missing(record):
+    names = measure.SETTLED_FIELDS if record.get("settled") is True else measure.UNSETTLED_FIELDS
+    return fields_missing(record, names)

@@ -2,18 +2,22 @@
 # cli.py  The isowave command and its subcommands
 # ------------------------------------------------------------------------------
 import argparse
+import fcntl
 import json
 import os
 import shlex
+import signal
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ecsm, report
+from . import __version__, ecsm, report
 from .files import write_atomic
 from .kit import LIMITS_FILE, InputError, Kit, read_limits
 from .liberty.writer import LibertyWriter, library_name
-from .spice.run import Engine, RunError
+from .spice.run import Engine, Interrupted, RunError
+
+EXIT_SIGNALS = {signal.SIGINT: 130, signal.SIGTERM: 143}
 
 
 def _common(parser):
@@ -30,6 +34,7 @@ def _common(parser):
 
 def build_parser():
     parser = argparse.ArgumentParser(prog="isowave", description="IHP SG13G2 cell models from ngspice runs")
+    parser.add_argument("--version", action="version", version=f"isowave {__version__}")
     commands = parser.add_subparsers(dest="command", required=True)
 
     drive = commands.add_parser("drive", help="driver macromodel of a cell")
@@ -62,14 +67,37 @@ def read_cell_list(path):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"cell list {path} not found")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise InputError(f"cell list {path} is not UTF-8 text (byte {error.start})") from None
+    if "\0" in text:
+        raise InputError(f"cell list {path} holds a NUL byte")
     cells = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         name = line.split("#", 1)[0].strip()
         if name and name not in cells:
             cells.append(name)
     if not cells:
         raise InputError(f"cell list {path} is empty")
     return cells
+
+
+def check_folder(path, what):
+    """A folder that exists or can be made: no part of it may be a file."""
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise InputError(f"{what} {path} is a file, not a folder")
+    for parent in path.absolute().parents:
+        if parent.exists():
+            if not parent.is_dir():
+                raise InputError(f"{what} {path} lies under the file {parent}")
+            if not os.access(parent, os.W_OK | os.X_OK):
+                raise InputError(f"{what} {path} cannot be made in {parent}")
+            break
+    if path.is_dir() and not os.access(path, os.W_OK | os.X_OK):
+        raise InputError(f"{what} {path} is not writable")
+    return path
 
 
 def select_corners(kit, arguments):
@@ -92,12 +120,70 @@ def open_kit(arguments):
 
 
 # ------------------------------------------------------------------------------
+# Build folder lock and signals
+# ------------------------------------------------------------------------------
+
+class BuildLock:
+    """One command at a time on a build folder; the holder's process id is kept in the lock."""
+
+    NAME = ".isowave.lock"
+
+    def __init__(self, build):
+        self.path = Path(build) / self.NAME
+        self.handle = None
+
+    def __enter__(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        handle = open(self.path, "a+")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "unknown"
+            handle.close()
+            raise InputError(f"build folder {self.path.parent} is in use by process {holder}") from None
+        handle.seek(0)
+        handle.truncate()
+        handle.write(f"{os.getpid()}\n")
+        handle.flush()
+        self.handle = handle
+        return self
+
+    def __exit__(self, *exception):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        return False
+
+
+class Stopped(BaseException):
+    """SIGINT or SIGTERM reached the command."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
+
+
+_engines = []
+_signals = []
+
+
+def _on_signal(number, frame):
+    _signals.append(number)
+    for engine in _engines:
+        engine.stop()
+    if len(_signals) == 1:
+        raise Stopped(number)
+
+
+# ------------------------------------------------------------------------------
 # ecsm
 # ------------------------------------------------------------------------------
 
 def run_ecsm(arguments):
     if arguments.jobs < 1:
         raise InputError("--jobs must be at least 1")
+    output = check_folder(arguments.output, "output folder")
+    build = check_folder(arguments.build, "build folder")
     kit = open_kit(arguments)
     corners = select_corners(kit, arguments)
     names = read_cell_list(arguments.cells)
@@ -108,26 +194,33 @@ def run_ecsm(arguments):
             kit.area(name)
             cells[(corner.name, name)] = kit.shipped(corner).cell(name)
 
-    engine = Engine(kit, arguments.build, arguments.jobs, not arguments.no_cache,
-                    arguments.keep_waves, label="ecsm")
-    work = [(corner, cells[(corner.name, name)]) for corner in corners for name in names]
-    with ThreadPoolExecutor(max_workers=len(work)) as pool:
-        futures = [pool.submit(ecsm.characterise, engine, kit, corner, cell) for corner, cell in work]
-        results = [future.result() for future in futures]
-    engine.finish()
+    with BuildLock(build):
+        engine = Engine(kit, build, arguments.jobs, not arguments.no_cache, arguments.keep_waves, label="ecsm")
+        _engines.append(engine)
+        work = [(corner, cells[(corner.name, name)]) for corner in corners for name in names]
+        try:
+            with ThreadPoolExecutor(max_workers=len(work)) as pool:
+                futures = [pool.submit(ecsm.characterise, engine, kit, corner, cell) for corner, cell in work]
+                results = [future.result() for future in futures]
+        finally:
+            engine.finish()
+        write_ecsm(arguments, kit, corners, names, results, output, build / "reports" / "ecsm")
+    sys.stdout.write(f"{engine.simulated} points simulated, {engine.cached} from the cache\n")
+    return 0
 
+
+def write_ecsm(arguments, kit, corners, names, results, output, reports):
     command = f"isowave ecsm {shlex.quote(arguments.cells)} --corner CORNER"
-    output = Path(arguments.output)
-    reports = Path(arguments.build) / "reports" / "ecsm"
     areas = {name: kit.area(name) for name in names}
     summary = []
     for corner in corners:
         mine = [result for result in results if result.corner is corner]
         kept = [result for result in mine if result.passed]
+        folder = reports / corner.name
         for result in mine:
-            report.write_csv(reports / corner.name / f"{result.cell.name}.csv",
+            report.write_csv(folder / f"{result.cell.name}.csv",
                              report.format_rows(result.history, result.cell.name, corner.name), report.CHECK_COLUMNS)
-            report.histogram(reports / corner.name / f"{result.cell.name}.png", result)
+            report.histogram(folder / f"{result.cell.name}.png", result)
             if not result.passed:
                 worst = result.worst
                 sys.stderr.write(f"left out: {result.cell.name} at {corner.name}, worst check error "
@@ -138,14 +231,13 @@ def run_ecsm(arguments):
             LibertyWriter(corner, header, command.replace("CORNER", corner.name)).write(path, kept, areas)
         else:
             sys.stderr.write(f"no cell passed at {corner.name}; {path} not written\n")
-        summary += report.summary_rows(mine)
 
-    text = report.markdown(summary)
-    write_atomic(reports / "summary.md", text)
-    write_atomic(reports / "summary.json", json.dumps(report.summary_records(results), indent=1))
-    sys.stdout.write(text)
-    sys.stdout.write(f"{engine.simulated} points simulated, {engine.cached} from the cache\n")
-    return 0
+        # One summary a corner, so a run of one corner leaves the others in place
+        rows = report.summary_rows(mine)
+        write_atomic(folder / "summary.md", report.markdown(rows))
+        write_atomic(folder / "summary.json", json.dumps(report.summary_records(mine), indent=1))
+        summary += rows
+    sys.stdout.write(report.markdown(summary))
 
 
 def not_built(arguments):
@@ -156,6 +248,7 @@ def not_built(arguments):
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
     handlers = {"ecsm": run_ecsm, "drive": not_built, "net": not_built, "correlate": not_built}
+    previous = {number: signal.signal(number, _on_signal) for number in EXIT_SIGNALS}
     try:
         return handlers[arguments.command](arguments)
     except InputError as error:
@@ -164,3 +257,13 @@ def main(argv=None):
     except RunError as error:
         sys.stderr.write(f"isowave {arguments.command}: failed run: {error}\n")
         return 1
+    except (Stopped, Interrupted) as stop:
+        number = _signals[0] if _signals else signal.SIGINT
+        sys.stderr.write(f"isowave {arguments.command}: stopped by {signal.Signals(number).name}; "
+                         f"its ngspice runs were ended and earlier outputs left as they were\n")
+        return EXIT_SIGNALS[number]
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+        _engines.clear()
+        _signals.clear()

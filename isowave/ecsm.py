@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from . import arcs as arcmod
 from . import measure
-from .benches import CellBench
+from .benches import CellBench, vector_key
 from .grid import Grid
 from .liberty.tables import interpolate
 from .spice.run import RERUN_STOP_FACTOR, RunError
@@ -60,14 +60,14 @@ class CellResult:
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_settled(engine, bench, jobs_list):
+def run_settled(engine, bench, jobs_list, stage=""):
     """Transients for (state, slew, load, drive); one rerun at twice the stop time."""
     points, stops = [], []
     for state, slew, load, drive in jobs_list:
         t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
         stops.append((t_stop, t_max))
         points.append(bench.transient_point(state, slew, load, t_stop, t_max))
-    records = engine.run(points)
+    records = engine.run(points, stage)
 
     again = [number for number, record in enumerate(records) if not record["settled"]]
     if again:
@@ -76,7 +76,7 @@ def run_settled(engine, bench, jobs_list):
             state, slew, load, _ = jobs_list[number]
             t_stop, t_max = stops[number]
             longer.append(bench.transient_point(state, slew, load, RERUN_STOP_FACTOR * t_stop, t_max))
-        for number, record in zip(again, engine.run(longer)):
+        for number, record in zip(again, engine.run(longer, f"{stage} reruns".strip())):
             if not record["settled"]:
                 raise RunError(f"{bench.cell.name} at {bench.corner.name}, {longer[again.index(number)].label}: "
                                f"output not settled at twice the stop time")
@@ -86,13 +86,20 @@ def run_settled(engine, bench, jobs_list):
 
 def static_figures(engine, bench, states, cell=None):
     """Drive current at vdd/2 for each state's final vector and, given a cell, its
-    leakage per when state, from one static script."""
-    vectors = {}
+    leakage per when state, from one static script.
+
+    The same script finds the supply current with the output open at each state's
+    start and end vectors, and keeps it in bench.static_supply for the internal energy.
+    """
+    vectors, open_vectors = {}, {}
     for state in states:
         levels = state.end_levels()
-        vectors[tuple(sorted(levels.items()))] = levels
-    keys = list(vectors)
+        vectors[vector_key(levels)] = levels
+        for levels in (state.start_levels(), state.end_levels()):
+            open_vectors[vector_key(levels)] = levels
+    keys, open_keys = list(vectors), list(open_vectors)
     points = [bench.static_point(vectors[key], f"drive {key}", True) for key in keys]
+    points += [bench.static_point(open_vectors[key], f"supply {key}", False) for key in open_keys]
     rows = []
     for when in cell.leakage_whens if cell else ():
         for levels in arcmod.leakage_vectors(cell, when):
@@ -106,10 +113,13 @@ def static_figures(engine, bench, states, cell=None):
         if not current > 0:
             raise RunError(f"{bench.cell.name}: no drive current at {key}")
         currents[key] = current
-    drive = {state: currents[tuple(sorted(state.end_levels().items()))] for state in states}
+    drive = {state: currents[vector_key(state.end_levels())] for state in states}
+
+    for key, record in zip(open_keys, records[len(keys):]):
+        bench.keep_static_supply(open_vectors[key], record)
 
     power = {}
-    for (when, levels), record in zip(rows, records[len(keys):]):
+    for (when, levels), record in zip(rows, records[len(keys) + len(open_keys):]):
         power.setdefault(when, []).append(bench.static_power(record, levels))
     return drive, [(when, sum(values) / len(values)) for when, values in power.items()]
 
@@ -123,10 +133,14 @@ def drive_currents(engine, bench, states):
 # ------------------------------------------------------------------------------
 
 def _figures(bench, state, record, load):
+    try:
+        energy = measure.internal_energy(record, bench.vdd, load, state.output_edge, bench.static_currents(state))
+    except measure.MeasureError as error:
+        raise RunError(f"{bench.cell.name}, {state.label()} load={load:.4g}: {error}") from None
     return {
         "delay": bench.delay(record, state),
         "slew": bench.slew(record, state),
-        "energy": measure.internal_energy(record, bench.vdd, load, state.output_edge),
+        "energy": energy,
         "bump": record["bump"],
     }
 
@@ -205,7 +219,8 @@ def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
         wanted = grid.points() + [(c.slew, c.load) for c in grid.check_points()]
         jobs = [(state, slew, load, drive[state]) for state in all_states for slew, load in wanted
                 if (state, slew, load) not in measured]
-        for (state, slew, load, _), record in zip(jobs, run_settled(engine, bench, jobs)):
+        stage = f"{corner.name} {cell.name} round {round_number + 1} of at most {refine_rounds + 1}"
+        for (state, slew, load, _), record in zip(jobs, run_settled(engine, bench, jobs, stage)):
             measured[(state, slew, load)] = record
         tables = build_tables(bench, arc_states, measured, grid)
         checks = check_rows(bench, arc_states, tables, measured, grid, round_number)
@@ -218,9 +233,14 @@ def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
     on_grid = set(grid.points())
     for pin in cell.inputs:
         for edge in EDGES:
-            values = [measure.pin_capacitance(record, bench.vdd)
-                      for (state, slew, load), record in measured.items()
-                      if state.related_pin == pin and state.input_edge == edge and (slew, load) in on_grid]
+            values = []
+            for (state, slew, load), record in measured.items():
+                if state.related_pin == pin and state.input_edge == edge and (slew, load) in on_grid:
+                    try:
+                        values.append(measure.pin_capacitance(record, bench.vdd, edge))
+                    except measure.MeasureError as error:
+                        raise RunError(f"{cell.name} at {corner.name}, {state.label()} slew={slew:.4g} "
+                                       f"load={load:.4g}: {error}") from None
             if values:
                 pin_caps.setdefault(pin, {})[edge] = (statistics.median(values), min(values), max(values))
     return CellResult(cell, corner, grid, tables, pin_caps, leak, checks, history, round_number)

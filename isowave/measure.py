@@ -9,6 +9,10 @@ ECSM_LEVELS = (0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0
 SETTLE_FRACTION = 0.01          # of vdd for the output, of the peak for source currents
 TAIL_FRACTION = 0.1
 
+# Fields of a stored transient record
+UNSETTLED_FIELDS = ("t_stop", "v_out_end", "settled")
+SETTLED_FIELDS = UNSETTLED_FIELDS + ("in", "out", "q_vdd", "q_in_ramp", "bump")
+
 
 class MeasureError(Exception):
     """A waveform that cannot give the figure asked for."""
@@ -44,16 +48,35 @@ def integral(time, wave):
     return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time)))
 
 
+def window_integral(time, wave, start, end):
+    """Trapezoidal integral from start to end, the wave interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size or not (np.all(np.isfinite(wave)) and np.all(np.isfinite(time))):
+        raise MeasureError("waveform is empty, short or not finite")
+    if not (end > start and time[0] <= start and end <= time[-1]):
+        raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the run "
+                           f"from {time[0]:.4g} s to {time[-1]:.4g} s")
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(end, time, wave)]))
+    return integral(times, values)
+
+
 # ------------------------------------------------------------------------------
 # Transient reduction
 # ------------------------------------------------------------------------------
 
-def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop):
-    """Compact record of one transient: crossing times, charges and settling."""
+def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp):
+    """Compact record of one transient: crossing times, charges and settling.
+
+    ramp is the (start, end) time of the input ramp, over which the input charge is taken.
+    """
     time = columns["time"]
     vin, vout = columns["vin"], columns["vout"]
     if time[-1] < t_stop * (1 - 1e-6):
         raise MeasureError(f"waveform ends at {time[-1]:.4g} s before the stop time {t_stop:.4g} s")
+    q_in_ramp = -window_integral(time, columns["iin"], *ramp)
 
     # A buffer's output can settle while its inner node still draws charge, so the
     # supply and input currents must have died down as well. Their mean over the
@@ -72,9 +95,7 @@ def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop):
         "in": {f"{level:.4f}": crossing(time, vin, level * vdd, input_edge) for level in levels},
         "out": {f"{level:.4f}": crossing(time, vout, level * vdd, output_edge) for level in levels},
         "q_vdd": -integral(time, columns["ivdd"]),
-        "q_in": -integral(time, columns["iin"]),
-        "i_vdd_start": -float(columns["ivdd"][0]),
-        "i_vdd_end": -float(columns["ivdd"][-1]),
+        "q_in_ramp": q_in_ramp,
         "v_out_end": float(vout[-1]),
         "settled": True,
     }
@@ -105,14 +126,27 @@ def slew(record, lower, upper, edge, derate=1.0):
     return span / derate
 
 
-def internal_energy(record, vdd, load, output_edge):
-    """Supply energy of one edge, less leakage and the load's C vdd^2 where vdd charges it."""
+def internal_energy(record, vdd, load, output_edge, static):
+    """Supply energy of one edge, less leakage and the load's C vdd^2 where vdd charges it.
+
+    static holds the supply currents of the start and end vectors from the static bench.
+    The first leaks up to the input's 50% crossing, the second after it.
+    """
+    if static is None or len(static) != 2 or not all(np.isfinite(static)):
+        raise MeasureError("no static supply current for the leakage")
+    switch = record["in"][level_key(0.5)]
+    if not 0.0 < switch < record["t_stop"]:
+        raise MeasureError(f"input midpoint {switch:.4g} s lies outside the run")
+    leakage = vdd * (static[0] * switch + static[1] * (record["t_stop"] - switch))
     supply = vdd * record["q_vdd"]
-    leakage = vdd * 0.5 * (record["i_vdd_start"] + record["i_vdd_end"]) * record["t_stop"]
     charged = load * vdd * vdd if output_edge == "rise" else 0.0
     return supply - leakage - charged
 
 
-def pin_capacitance(record, vdd):
-    """Charge drawn from the input source over the swing."""
-    return abs(record["q_in"]) / vdd
+def pin_capacitance(record, vdd, input_edge):
+    """Charge drawn from the ramping source during its ramp, per volt of swing."""
+    sign = {"rise": 1.0, "fall": -1.0}[input_edge]
+    charge = sign * record["q_in_ramp"]
+    if not charge > 0:
+        raise MeasureError(f"input charge {record['q_in_ramp']:.4g} C runs against the {input_edge} edge")
+    return charge / vdd

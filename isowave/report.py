@@ -7,6 +7,7 @@ import os
 
 from .files import write_atomic
 
+WORST_COLUMN = "worst error, by share of bound"
 CHECK_COLUMNS = ("cell", "corner", "arc", "edge", "figure", "kind", "slew_ps", "load_ff",
                  "measured_ps", "table_ps", "error_ps", "error_pct", "bound_ps", "ratio", "round")
 
@@ -46,7 +47,7 @@ def summary_rows(results):
             "added slews (ps)": " ".join(f"{value * 1e12:.1f}" for value in grid.added_slews) or "none",
             "added loads (fF)": " ".join(f"{value * 1e15:.2f}" for value in grid.added_loads) or "none",
             "checks": len(result.checks),
-            "worst error": (f"{worst['error_pct']:+.2f}% ({worst['error'] * 1e12:+.2f} ps), "
+            WORST_COLUMN: (f"{worst['error_pct']:+.2f}% ({worst['error'] * 1e12:+.2f} ps), "
                             f"{worst['figure']} {worst['edge']}") if worst else "none",
             "use of bound": f"{100 * worst['ratio']:.0f}%" if worst else "none",
             "out-of-swing bump (mV)": " ".join(
@@ -84,7 +85,7 @@ def markdown(rows):
     return "\n".join(lines) + "\n"
 
 
-def histogram(path, result):
+def histogram_figure(result):
     """Check-point errors of one cell and corner, one panel per arc and edge."""
     import matplotlib
     matplotlib.use("Agg")
@@ -93,14 +94,22 @@ def histogram(path, result):
     groups = {}
     for row in result.checks:
         groups.setdefault(f"{row['arc']} {row['edge']}", []).append(row["error_pct"])
-    figure, axes = plt.subplots(1, len(groups), figsize=(4 * len(groups), 3), squeeze=False)
+    figure, axes = plt.subplots(1, len(groups), figsize=(5 * len(groups), 4), squeeze=False)
     for axis, (label, values) in zip(axes[0], sorted(groups.items())):
         axis.hist(values, bins=30)
-        axis.set_title(f"{result.cell.name} {result.corner.name}\n{label}", fontsize=8)
+        axis.set_title(f"{result.cell.name} {result.corner.name}\n{label}", fontsize=9)
         axis.set_xlabel("table - ngspice (%)")
+        axis.set_ylabel("check points")
     figure.tight_layout()
+    return figure
+
+
+def histogram(path, result):
+    import matplotlib.pyplot as plt
+
+    figure = histogram_figure(result)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.part")
-    figure.savefig(temporary, dpi=80, format="png")
+    figure.savefig(temporary, dpi=100, format="png")
     plt.close(figure)
     os.replace(temporary, path)

@@ -10,6 +10,8 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from .kit import LIMITS_FILE, InputError, read_limits
+
 
 def _git(*words):
     result = subprocess.run(["git", *words], capture_output=True, text=True, check=False)
@@ -97,16 +99,26 @@ def main(argv=None):
     parser.add_argument("--ci-seconds", type=float, default=None)
     parser.add_argument("--ci-command", default="taskset -c 0,1 bash .ci/run")
     parser.add_argument("--note", default="", help="a sentence added under the CI time")
+    parser.add_argument("--limits", default=str(LIMITS_FILE), help="limits file naming the corners")
     arguments = parser.parse_args(argv)
     build = Path(arguments.build)
-    summary_path = build / "reports" / "ecsm" / "summary.json"
+    try:
+        limits = read_limits(arguments.limits)
+    except InputError as error:
+        sys.stderr.write(f"results: {error}\n")
+        return 1
     report_path = build / "signoff" / "isowave" / "report.json"
-    for path in (summary_path, report_path):
+    if not report_path.is_file():
+        sys.stderr.write(f"results: {report_path} not found\n")
+        return 1
+    report = json.loads(report_path.read_text())
+    summary = []
+    for corner in [entry["name"] for entry in limits.get("corner", [])]:
+        path = build / "reports" / "ecsm" / corner / "summary.json"
         if not path.is_file():
             sys.stderr.write(f"results: {path} not found\n")
             return 1
-    summary = json.loads(summary_path.read_text())
-    report = json.loads(report_path.read_text())
+        summary += json.loads(path.read_text())
     try:
         text = render(summary, report, build / "signoff" / "isowave" / "models",
                       arguments.ci_seconds, arguments.ci_command, arguments.note)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import isowave
 from isowave import cli
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -113,6 +114,57 @@ def test_jobs_below_one(capsys, folders, jobs):
     refused(capsys, folders, ecsm(folders, cells, "--jobs", jobs), "--jobs")
 
 
+def test_cell_list_not_utf8(capsys, folders):
+    cells = folders[0] / "cells.txt"
+    cells.write_bytes(b"\xff\xfe\x00")
+    refused(capsys, folders, ecsm(folders, cells), str(cells))
+
+
+def test_cell_list_with_a_nul_byte(capsys, folders):
+    cells = folders[0] / "cells.txt"
+    cells.write_bytes(b"sg13g2_inv_2\n\x00\n")
+    refused(capsys, folders, ecsm(folders, cells), "NUL")
+
+
+# ------------------------------------------------------------------------------
+# Output and build paths
+# ------------------------------------------------------------------------------
+
+def paths_run(folders, output, build):
+    cells = cell_list(folders, "sg13g2_inv_2\n")
+    return cli.main(["ecsm", str(cells), "-o", str(output), "--build", str(build), "--limits", str(LIMITS)])
+
+
+def test_output_under_a_file(capsys, folders):
+    blocker = folders[0] / "plain"
+    blocker.write_text("x")
+    result = paths_run(folders, blocker / "lib", folders[1] / "build")
+    refused(capsys, folders, result, "lies under the file")
+    assert blocker.read_text() == "x"
+
+
+def test_output_is_a_file(capsys, folders):
+    blocker = folders[0] / "lib"
+    blocker.write_text("x")
+    result = paths_run(folders, blocker, folders[1] / "build")
+    refused(capsys, folders, result, "is a file")
+    assert blocker.read_text() == "x"
+
+
+def test_build_under_a_file(capsys, folders):
+    blocker = folders[0] / "plain"
+    blocker.write_text("x")
+    result = paths_run(folders, folders[1] / "lib", blocker / "deeper" / "build")
+    refused(capsys, folders, result, "build folder")
+
+
+def test_build_is_a_file(capsys, folders):
+    blocker = folders[0] / "build"
+    blocker.write_text("x")
+    result = paths_run(folders, folders[1] / "lib", blocker)
+    refused(capsys, folders, result, "is a file")
+
+
 def test_error_line_names_the_command(capsys, folders):
     cells = cell_list(folders, "sg13g2_inv_2\n")
     ecsm(folders, cells, "--kit", "nokit")
@@ -132,6 +184,13 @@ def test_error_line_names_the_command(capsys, folders):
 def test_not_built_yet(capsys, folders, arguments):
     result = cli.main(arguments + ["--build", str(folders[1] / "build")])
     refused(capsys, folders, result, "not built yet")
+
+
+def test_version(capsys):
+    with pytest.raises(SystemExit) as done:
+        cli.main(["--version"])
+    assert done.value.code == 0
+    assert capsys.readouterr().out.strip() == f"isowave {isowave.__version__}"
 
 
 def test_not_built_message(capsys, folders):

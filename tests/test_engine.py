@@ -435,8 +435,8 @@ class CountingEngine(Engine):
         super().__init__(*args, **kwargs)
         self.calls = []
 
-    def run(self, points):
-        records = super().run(points)
+    def run(self, points, stage=""):
+        records = super().run(points, stage)
         self.calls.append([record.get("t_stop") for record in records])
         return records
 

@@ -43,10 +43,14 @@ class StubBench:
     def slew(record, state):
         return record["slew"]
 
+    @staticmethod
+    def static_currents(state):
+        return (0.0, 0.0)
+
 
 def record(delay, slew):
-    return {"delay": delay, "slew": slew, "q_vdd": 0.0, "i_vdd_start": 0.0, "i_vdd_end": 0.0,
-            "t_stop": 1e-9, "bump": 0.0}
+    return {"delay": delay, "slew": slew, "q_vdd": 0.0,
+            "in": {"0.5000": 0.5e-9}, "t_stop": 1e-9, "bump": 0.0}
 
 
 def two_state_arc():

@@ -305,7 +305,8 @@ def test_summary_row_fields():
     assert [row["verdict"] for row in rows] == ["written", "left out"]
     assert rows[0]["cell"] == "sg13g2_inv_2" and rows[0]["corner"] == "typ25"
     assert rows[0]["checks"] == 23
-    assert rows[0]["worst error"] == "-2.50% (-1.50 ps), delay rise"
+    assert rows[0][report.WORST_COLUMN] == "-2.50% (-1.50 ps), delay rise"
+    assert "share of bound" in report.WORST_COLUMN
     assert rows[0]["use of bound"] == "75%"
     assert rows[0]["out-of-swing bump (mV)"] == "rise 12.0 fall 4.0"
 

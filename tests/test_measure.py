@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from isowave.measure import (MeasureError, crossing, delay, internal_energy, level_key, pin_capacitance,
-                             reduce_transient, slew)
+                             integral, reduce_transient, slew, window_integral)
 
 VDD = 1.2
 TAU = 10e-12
@@ -137,26 +137,104 @@ def test_smallest_positive_slew(edge, lower, upper):
 # Energy and pin charge
 # ------------------------------------------------------------------------------
 
-ENERGY = {"q_vdd": 5e-14, "i_vdd_start": 1e-9, "i_vdd_end": 3e-9, "t_stop": 1e-8}
+# The input crosses its midpoint a quarter into the run, so leakage is
+# 1.2 * (1e-9 * 2.5e-9 + 3e-9 * 7.5e-9) = 3e-17 J.
+ENERGY = {"q_vdd": 5e-14, "t_stop": 1e-8, "in": {"0.5000": 2.5e-9}}
+STATIC = (1e-9, 3e-9)
 
 
 def test_internal_energy_rising_output():
-    # 1.2 * 5e-14 - 1.2 * 2e-9 * 1e-8 - 1e-14 * 1.44
-    assert internal_energy(ENERGY, VDD, 1e-14, "rise") == pytest.approx(4.5576e-14, rel=1e-12)
+    # 1.2 * 5e-14 - 3e-17 - 1e-14 * 1.44
+    assert internal_energy(ENERGY, VDD, 1e-14, "rise", STATIC) == pytest.approx(4.557e-14, rel=1e-12, abs=0)
 
 
 def test_internal_energy_falling_output():
-    # 1.2 * 5e-14 - 1.2 * 2e-9 * 1e-8
-    assert internal_energy(ENERGY, VDD, 1e-14, "fall") == pytest.approx(5.9976e-14, rel=1e-12)
+    # 1.2 * 5e-14 - 3e-17
+    assert internal_energy(ENERGY, VDD, 1e-14, "fall", STATIC) == pytest.approx(5.997e-14, rel=1e-12, abs=0)
 
 
 def test_falling_output_energy_does_not_depend_on_load():
-    assert internal_energy(ENERGY, VDD, 0.0, "fall") == internal_energy(ENERGY, VDD, 5e-13, "fall")
+    assert internal_energy(ENERGY, VDD, 0.0, "fall", STATIC) == internal_energy(ENERGY, VDD, 5e-13, "fall", STATIC)
 
 
-def test_pin_capacitance():
-    assert pin_capacitance({"q_in": 2.4e-15}, VDD) == pytest.approx(2e-15, rel=1e-12)
-    assert pin_capacitance({"q_in": -2.4e-15}, VDD) == pytest.approx(2e-15, rel=1e-12)
+@pytest.mark.parametrize("switch, leakage", [(1e-9, 3.36e-17), (9e-9, 1.44e-17)])
+def test_leakage_splits_at_the_input_midpoint(switch, leakage):
+    record = dict(ENERGY, **{"in": {"0.5000": switch}})
+    assert 1.2 * 5e-14 - internal_energy(record, VDD, 0.0, "fall", STATIC) == pytest.approx(leakage, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("switch, leakage", [(1e-20, 3.6e-17), (1e-8 - 1e-20, 1.2e-17)], ids=["first", "last"])
+def test_input_midpoint_just_inside_the_run(switch, leakage):
+    record = dict(ENERGY, **{"in": {"0.5000": switch}})
+    assert 1.2 * 5e-14 - internal_energy(record, VDD, 0.0, "fall", STATIC) == pytest.approx(leakage, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("switch", [0.0, 1e-8, -1e-12, 2e-8], ids=["zero", "at_stop", "before", "after"])
+def test_input_midpoint_outside_the_run_raises(switch):
+    with pytest.raises(MeasureError):
+        internal_energy(dict(ENERGY, **{"in": {"0.5000": switch}}), VDD, 0.0, "fall", STATIC)
+
+
+@pytest.mark.parametrize("static", [None, (1e-9,), (1e-9, float("nan")), (float("inf"), 1e-9)],
+                         ids=["none", "one", "nan", "inf"])
+def test_energy_without_static_supply_raises(static):
+    with pytest.raises(MeasureError):
+        internal_energy(ENERGY, VDD, 0.0, "fall", static)
+
+
+def test_energy_ignores_old_sample_currents():
+    # The run's first and last samples no longer stand for leakage
+    record = dict(ENERGY, i_vdd_start=1e-7, i_vdd_end=-3e-8)
+    assert internal_energy(record, VDD, 1e-14, "rise", STATIC) == internal_energy(ENERGY, VDD, 1e-14, "rise", STATIC)
+
+
+@pytest.mark.parametrize("edge, charge", [("rise", 2.4e-15), ("fall", -2.4e-15)])
+def test_pin_capacitance(edge, charge):
+    assert pin_capacitance({"q_in_ramp": charge}, VDD, edge) == pytest.approx(2e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("edge, charge", [("rise", 1e-30), ("fall", -1e-30)])
+def test_smallest_pin_charge_passes(edge, charge):
+    assert pin_capacitance({"q_in_ramp": charge}, VDD, edge) > 0
+
+
+@pytest.mark.parametrize("edge, charge", [
+    ("rise", -2.4e-15), ("fall", 2.4e-15), ("rise", 0.0), ("fall", 0.0), ("rise", float("nan"))])
+def test_pin_charge_against_its_edge_raises(edge, charge):
+    with pytest.raises(MeasureError):
+        pin_capacitance({"q_in_ramp": charge}, VDD, edge)
+
+
+# ------------------------------------------------------------------------------
+# Window integral
+# ------------------------------------------------------------------------------
+
+def test_window_integral_of_a_line():
+    # 2 t from 1 to 3 is 8; both ends fall between samples
+    assert window_integral([0, 2, 4], [0, 4, 8], 1.0, 3.0) == pytest.approx(8.0, rel=1e-12, abs=0)
+
+
+def test_window_integral_on_samples():
+    assert window_integral([0, 1, 2, 3], [1, 1, 5, 5], 1.0, 2.0) == pytest.approx(3.0, rel=1e-12, abs=0)
+
+
+def test_window_integral_over_the_whole_run():
+    assert window_integral([0, 1, 2], [0, 2, 0], 0.0, 2.0) == pytest.approx(2.0, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("start, end", [
+    (0.5, 2.0 + 1e-9), (-1e-9, 1.0), (1.0, 1.0), (1.5, 1.0)], ids=["past_end", "before_start", "empty", "reversed"])
+def test_window_outside_the_run_raises(start, end):
+    with pytest.raises(MeasureError):
+        window_integral([0, 1, 2], [0, 2, 0], start, end)
+
+
+@pytest.mark.parametrize("time, wave", [
+    ([0.0], [0.0]), ([0, 1, 2], [0.0, 1.0]), ([0, 1, 2], [0.0, float("nan"), 1.0])],
+    ids=["one_sample", "sizes_differ", "nan_wave"])
+def test_window_integral_of_a_bad_waveform_raises(time, wave):
+    with pytest.raises(MeasureError):
+        window_integral(time, wave, 0.0, 1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -173,15 +251,18 @@ def step_response(output_edge="rise", final=1.0, supply_tail=0.0, input_tail=0.0
     on_ramp = (time >= START) & (time <= START + RAMP)
     started = time >= T50
 
+    # The source gives charge to a rising input and takes it back from a falling one
     if output_edge == "rise":
         vin = VDD * ramp
         vout = np.where(started, final * VDD * (1.0 - decay), 0.0)
         ivdd = -C_LOAD * VDD * charging
+        direction = -1.0
     else:
         vin = VDD * (1.0 - ramp)
         vout = np.where(started, VDD - final * VDD * (1.0 - decay), VDD)
         ivdd = -0.1 * C_LOAD * VDD * charging
-    iin = np.where(on_ramp, -C_IN * VDD / RAMP, 0.0)
+        direction = 1.0
+    iin = np.where(on_ramp, direction * C_IN * VDD / RAMP, 0.0)
 
     # A dip below the starting rail ahead of the output's midpoint
     if dip:
@@ -190,13 +271,13 @@ def step_response(output_edge="rise", final=1.0, supply_tail=0.0, input_tail=0.0
     # Constant currents that keep flowing once the edge has passed; each is a set
     # share of the current's own peak, so that peak includes the tail.
     ivdd = ivdd - np.where(started, supply_tail / (1.0 - supply_tail) * np.max(np.abs(ivdd)), 0.0)
-    iin = iin - np.where(started, input_tail / (1.0 - input_tail) * np.max(np.abs(iin)), 0.0)
+    iin = iin + np.where(started, direction * input_tail / (1.0 - input_tail) * np.max(np.abs(iin)), 0.0)
     return {"time": time, "vin": vin, "vout": vout, "ivdd": ivdd, "iin": iin}
 
 
-def reduce(columns, output_edge="rise", stop=T_STOP):
+def reduce(columns, output_edge="rise", stop=T_STOP, ramp=(START, START + RAMP)):
     input_edge = "rise" if output_edge == "rise" else "fall"
-    return reduce_transient(columns, VDD, input_edge, output_edge, LEVELS, stop)
+    return reduce_transient(columns, VDD, input_edge, output_edge, LEVELS, stop, ramp)
 
 
 def test_rc_step_delay_and_slew():
@@ -214,21 +295,56 @@ def test_rc_step_falling_delay_and_slew():
 
 
 def test_rc_step_charges():
-    # The output starts between samples, so the charge is good to about half a step.
+    # The output and both ends of the input ramp fall between samples, so each
+    # charge is good to about half a step over its edge.
     result = reduce(step_response())
-    assert result["q_vdd"] == pytest.approx(C_LOAD * VDD, rel=1e-4)
-    assert result["q_in"] == pytest.approx(C_IN * VDD, rel=1e-6)
-    assert pin_capacitance(result, VDD) == pytest.approx(C_IN, rel=1e-6)
+    assert result["q_vdd"] == pytest.approx(C_LOAD * VDD, rel=1e-4, abs=0)
+    assert result["q_in_ramp"] == pytest.approx(C_IN * VDD, rel=1e-3, abs=0)
+    assert pin_capacitance(result, VDD, "rise") == pytest.approx(C_IN, rel=1e-3, abs=0)
     assert result["t_stop"] == T_STOP
     assert result["v_out_end"] == pytest.approx(VDD, rel=1e-6)
-    assert result["i_vdd_start"] == 0.0
-    assert abs(result["i_vdd_end"]) < 1e-8 * C_LOAD * VDD / TAU
+
+
+def test_rc_step_falling_input_charge():
+    result = reduce(step_response("fall"), "fall")
+    assert result["q_in_ramp"] == pytest.approx(-C_IN * VDD, rel=1e-3, abs=0)
+    assert pin_capacitance(result, VDD, "fall") == pytest.approx(C_IN, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_input_charge_after_the_ramp_is_left_out(output_edge):
+    # The tail is half a percent of the peak from the input's midpoint on, some
+    # 200 ps in all, so the whole run holds about half the ramp's charge again.
+    # Only its first half ramp lies inside the window.
+    share = 0.005
+    columns = step_response(output_edge, input_tail=share)
+    result = reduce(columns, output_edge)
+    within = C_IN * (1.0 + share / (1.0 - share) * (START + RAMP - T50) / RAMP)
+    whole_run = abs(integral(columns["time"], columns["iin"])) / VDD
+    assert result["settled"]
+    assert pin_capacitance(result, VDD, output_edge) == pytest.approx(within, rel=1e-3, abs=0)
+    assert whole_run > 1.4 * C_IN
+
+
+@pytest.mark.parametrize("end, fails", [(T_STOP, False), (T_STOP * (1 + 1e-9), True), (2 * T_STOP, True)])
+def test_waveform_ending_before_the_ramp_ends_raises(end, fails):
+    columns = step_response()
+    if fails:
+        with pytest.raises(MeasureError):
+            reduce(columns, ramp=(START, end))
+    else:
+        assert reduce(columns, ramp=(START, end))["settled"]
+
+
+def test_ramp_window_before_the_run_raises():
+    with pytest.raises(MeasureError):
+        reduce(step_response(), ramp=(-1e-12, START + RAMP))
 
 
 def test_rc_step_energy_is_near_zero():
-    # An ideal RC load draws exactly C vdd^2 from the supply.
+    # An ideal RC load draws exactly C vdd^2 from the supply, and leaks nothing.
     result = reduce(step_response())
-    assert abs(internal_energy(result, VDD, C_LOAD, "rise")) < 1e-4 * C_LOAD * VDD ** 2
+    assert abs(internal_energy(result, VDD, C_LOAD, "rise", (0.0, 0.0))) < 1e-4 * C_LOAD * VDD ** 2
 
 
 def test_rc_step_settles():

@@ -8,9 +8,10 @@ import subprocess
 import pytest
 
 from isowave import arcs, ecsm, measure
+from isowave.benches import RAMP_START
 from isowave.spice.run import Engine
 
-CHARGE_CURRENT = 1e-6            # 1 uA into the pin, so a few fF takes some ns
+RAMP_CHARGE_TOLERANCE = 0.01
 
 
 def run_deck(kit, folder, text):
@@ -32,42 +33,67 @@ def run_deck(kit, folder, text):
 # Pin capacitance
 # ------------------------------------------------------------------------------
 
-@pytest.mark.ngspice
-def test_pin_capacitance_against_constant_current_charging(setup, tmp_path):
-    """A constant current into the pin takes C vdd / I to cross the swing."""
+@pytest.fixture(scope="module")
+def ramp_charges(setup, tmp_path_factory):
+    """Pin capacitance of both input edges at 329 ps and 130 fF, from the project's
+    records and from ngspice's own integral of the source current in a plain deck."""
     kit, corner, cell, bench = setup
-    engine = Engine(kit, build=tmp_path / "engine", jobs=1)
+    slew, load = cell.slews[3], cell.loads[3]
+    folder = tmp_path_factory.mktemp("ramp_charge")
+    engine = Engine(kit, build=folder / "engine", jobs=1)
     states = arcs.arc_states(cell, cell.arcs[0])
     drive = ecsm.drive_currents(engine, bench, states)
-    jobs = [(state, cell.slews[2], cell.loads[0], drive[state]) for state in states]
-    records = dict(zip([state.input_edge for state in states], ecsm.run_settled(engine, bench, jobs)))
+    records = ecsm.run_settled(engine, bench, [(state, slew, load, drive[state]) for state in states])
 
-    deck = f"""* pin charge by constant current
+    figures = {}
+    for state, record in zip(states, records):
+        edge = state.input_edge
+        full = bench.full_ramp(slew, edge)
+        _, t_max = bench.stop_time(slew, load, edge, drive[state])
+        start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+        deck = f"""* pin charge during the input ramp
 .lib cornerMOSlv.lib {corner.model_section}
 .include sg13g2_stdcell.spice
 .temp {corner.temp:g}
+.option reltol=1e-4
 vvdd vdd 0 {corner.vdd:g}
 vvss vss 0 0
-iin 0 a pwl(0 0 1n 0 1.001n {CHARGE_CURRENT:g})
-* Gate leakage lifts a node with no DC path, so a 1 GOhm path holds it near 0 V
-rbias a 0 1e9
+va a 0 pulse({start:g} {end:g} {RAMP_START:.6e} {full:.6e} {full:.6e} 1 2)
 xdut y a vdd vss sg13g2_inv_2
-cload y 0 {cell.loads[0]:g}
+cload y 0 {load:g}
 .control
 set num_threads=1
-tran 1p 40n
-meas tran t_low when v(a)={0.05 * corner.vdd:g} rise=1
-meas tran t_high when v(a)={0.95 * corner.vdd:g} rise=1
+tran {t_max:.6e} {record["t_stop"]:.6e} 0 {t_max:.6e}
+meas tran q_ramp integ i(va) from={RAMP_START:.6e} to={RAMP_START + full:.6e}
+meas tran q_run integ i(va) from=0 to={record["t_stop"]:.6e}
 .endc
 .end
 """
-    values = run_deck(kit, tmp_path / "charge", deck)
-    second = CHARGE_CURRENT * (values["t_high"] - values["t_low"]) / (0.9 * corner.vdd)
-    first = measure.pin_capacitance(records["rise"], corner.vdd)
+        values = run_deck(kit, folder / edge, deck)
+        figures[edge] = {"first": measure.pin_capacitance(record, corner.vdd, edge),
+                         "ramp": abs(values["q_ramp"]) / corner.vdd,
+                         "run": abs(values["q_run"]) / corner.vdd}
+    return figures
 
-    # Both count the charge of the whole swing, the output's Miller part included
-    assert first == pytest.approx(second, rel=0.10)
-    assert 2e-15 < first < 20e-15
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_pin_capacitance_against_ngspice_integral(ramp_charges, edge, other):
+    mine, theirs = ramp_charges[edge], ramp_charges[other]
+    assert mine["first"] == pytest.approx(mine["ramp"], rel=RAMP_CHARGE_TOLERANCE, abs=0)
+    assert 2e-15 < mine["first"] < 20e-15
+
+    # The edges differ by more than twice the tolerance here, so a swapped edge fails
+    assert abs(mine["ramp"] - theirs["ramp"]) > 2 * RAMP_CHARGE_TOLERANCE * mine["ramp"]
+    assert mine["first"] != pytest.approx(theirs["ramp"], rel=RAMP_CHARGE_TOLERANCE, abs=0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_capacitance_is_less_than_the_whole_run(ramp_charges, edge):
+    # The input keeps drawing charge after its ramp, while the output settles
+    mine = ramp_charges[edge]
+    assert mine["first"] < 0.9 * mine["run"]
 
 
 # ------------------------------------------------------------------------------

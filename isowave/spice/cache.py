@@ -6,10 +6,10 @@ import json
 import os
 import re
 import subprocess
+import sys
 from functools import lru_cache
 from pathlib import Path
 
-from .. import measure
 from ..files import write_atomic
 
 # A .lib line with one word opens a section; with two it reads a file
@@ -98,10 +98,27 @@ def environment_digest(header_text, spiceinit, env, deck_dir=None):
     return digest.hexdigest()
 
 
+PACKAGE = Path(__file__).resolve().parent.parent
+
+# Every source that writes a control block or reduces a waveform
+KEYED_SOURCES = ("measure.py", "benches.py", "spice/script.py", "spice/decks/*.sp")
+
+
+def keyed_sources():
+    paths = []
+    for pattern in KEYED_SOURCES:
+        found = sorted(PACKAGE.glob(pattern))
+        if not found:
+            raise FileNotFoundError(f"{pattern} is not in {PACKAGE}")
+        paths += found
+    return paths
+
+
 def reduction_digest(levels, thresholds):
     """Digest of the reduction code and its settings, so a changed measure misses."""
     digest = hashlib.sha256()
-    digest.update(Path(measure.__file__).read_bytes())
+    for path in keyed_sources():
+        digest.update(str(path.relative_to(PACKAGE)).encode() + b"\0" + path.read_bytes())
     digest.update(json.dumps([list(levels), sorted(thresholds.items())]).encode())
     return digest.hexdigest()
 
@@ -114,28 +131,52 @@ def point_key(header_text, stanza_text, environment, reduction):
     return digest.hexdigest()
 
 
-class Store:
-    """Compact records, one JSON file a point, keyed by SHA-256."""
+def record_digest(record):
+    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
 
-    def __init__(self, folder, enabled=True):
+
+class Store:
+    """Compact records, one JSON file a point, keyed by SHA-256.
+
+    Each file holds its record and a digest of it. A file that fails to parse, fails
+    its digest or lacks a field is simulated again, with one line on stderr.
+    """
+
+    def __init__(self, folder, enabled=True, warn=None):
         self.folder = Path(folder)
         self.enabled = enabled
+        self.warn = warn or (lambda text: sys.stderr.write(text + "\n"))
+        self.refused = 0
 
     def _path(self, key):
         return self.folder / key[:2] / f"{key}.json"
 
-    def get(self, key):
+    def _refuse(self, path, label, why):
+        self.refused += 1
+        self.warn(f"cache: {path} ({label or 'no label'}) {why}; simulating it again")
+        return None
+
+    def get(self, key, missing=None, label=""):
         if not self.enabled:
             return None
         path = self._path(key)
         if not path.is_file():
             return None
         try:
-            return json.loads(path.read_text())
-        except json.JSONDecodeError:
-            return None
+            entry = json.loads(path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError):
+            return self._refuse(path, label, "is not JSON")
+        if not isinstance(entry, dict) or set(entry) != {"digest", "record"} or not isinstance(entry["record"], dict):
+            return self._refuse(path, label, "is not a stored record")
+        record = entry["record"]
+        if entry["digest"] != record_digest(record):
+            return self._refuse(path, label, "does not match its digest")
+        lacking = missing(record) if missing else []
+        if lacking:
+            return self._refuse(path, label, f"lacks {', '.join(lacking)}")
+        return record
 
     def put(self, key, record):
         path = self._path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
-        write_atomic(path, json.dumps(record, sort_keys=True))
+        write_atomic(path, json.dumps({"digest": record_digest(record), "record": record}, sort_keys=True))

@@ -1,24 +1,19 @@
 # ------------------------------------------------------------------------------
-# run.py  Run folders, ngspice batch runs and wrdata reading
+# run.py  Run folders, ngspice batch runs and the worker pool
 # ------------------------------------------------------------------------------
 import hashlib
-import io
 import re
 import shutil
 import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
-
-import numpy as np
 
 from ..measure import MeasureError
 from . import cache
+from .script import Point, control_deck, read_wrdata, template, wave_name  # noqa: F401
 
-DECKS = Path(__file__).parent / "decks"
 POINTS_PER_SCRIPT = 48
 RERUN_STOP_FACTOR = 2.0
 
@@ -31,50 +26,69 @@ class RunError(Exception):
     """A failed ngspice run or an unreadable result; the command exits with 1."""
 
 
-def template(name):
-    return (DECKS / name).read_text()
+class Interrupted(Exception):
+    """The command was asked to stop; no further script starts."""
 
 
-@dataclass
-class Point:
-    header: str                          # deck text up to the control block
-    body: str                            # control stanza, with {index} and {file} left open
-    vectors: list                        # wrdata vector names, in order
-    roles: dict                          # role -> vector name, handed to the reducer
-    reducer: Callable                    # columns -> compact record
-    reduction: str                       # digest of the reducer's code and settings
-    label: str = ""
-    key: str = field(default="", init=False)
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+class Progress:
+    """Scripts done against a known total, one line a stage.
+
+    On a terminal the line is redrawn in place. Otherwise a plain line is printed at
+    each tenth of the stage, so a log holds one line an update.
+    """
+
+    def __init__(self, label, stream=None):
+        self.label = label
+        self.stream = stream or sys.stderr
+        self.lock = threading.Lock()
+        self.drawn = False
+
+    def _terminal(self):
+        isatty = getattr(self.stream, "isatty", None)
+        return bool(isatty and isatty())
+
+    def start(self, stage, total):
+        return _Stage(self, f"{self.label}: {stage}" if stage else self.label, total)
+
+    def finish(self):
+        with self.lock:
+            if self.drawn:
+                self.stream.write("\n")
+                self.stream.flush()
+                self.drawn = False
 
 
-def read_wrdata(path, index, vectors):
-    """Columns of one wrdata file, checked for its point index."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} was not written")
-    text = path.read_text()
-    header, _, body = text.partition("\n")
-    names = header.split()
-    if not body.strip():
-        raise MeasureError(f"{path.name} holds no data")
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path.name} is truncated")
-    try:
-        data = np.loadtxt(io.StringIO(body), ndmin=2)
-    except ValueError:
-        raise MeasureError(f"{path.name} has an unreadable line") from None
-    if data.shape[1] != len(names):
-        raise MeasureError(f"{path.name} is truncated")
-    columns = {name: data[:, number] for number, name in enumerate(names)}
-    if "point" not in columns or not np.all(columns["point"] == index):
-        raise MeasureError(f"{path.name} does not carry point {index}")
-    missing = [name for name in vectors if name not in columns]
-    if missing:
-        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
-    if "time" in names and names[0] != "time":
-        raise MeasureError(f"{path.name} has no time scale first")
-    return columns
+class _Stage:
+    def __init__(self, progress, name, total):
+        self.progress = progress
+        self.name = name
+        self.total = total
+        self.done = 0
+        self.tenths = 0
 
+    def step(self):
+        progress = self.progress
+        with progress.lock:
+            self.done += 1
+            text = f"{self.name}: {self.done}/{self.total} scripts"
+            if progress._terminal():
+                progress.stream.write(f"\r\033[K{text}")
+                progress.drawn = True
+            else:
+                tenths = 10 * self.done // self.total
+                if tenths > self.tenths:
+                    self.tenths = tenths
+                    progress.stream.write(text + "\n")
+            progress.stream.flush()
+
+
+# ------------------------------------------------------------------------------
+# Engine
+# ------------------------------------------------------------------------------
 
 class Engine:
     """Runs points through ngspice control scripts, one corner and shard a script."""
@@ -87,11 +101,12 @@ class Engine:
         self.label = label
         self.store = cache.Store(self.build / "cache", enabled=use_cache)
         self.env = kit.environment()
+        self.progress = Progress(label)
         self._environments = {}
         self._slots = threading.Semaphore(self.jobs)
         self._lock = threading.Lock()
-        self.scripts_total = 0
-        self.scripts_done = 0
+        self._processes = set()
+        self.stopping = False
         self.simulated = 0
         self.cached = 0
 
@@ -105,14 +120,24 @@ class Engine:
     def key(self, point):
         return cache.point_key(point.header, point.body, self._environment(point.header), point.reduction)
 
+    # stopping
+    def stop(self):
+        """End every ngspice process started here, by its id; start no more."""
+        self.stopping = True
+        for process in list(self._processes):
+            if process.poll() is None:
+                process.kill()
+
     # running
-    def run(self, points):
+    def run(self, points, stage=""):
         """Records for every point, in order; a failed point raises RunError."""
+        if self.stopping:
+            raise Interrupted()
         records = [None] * len(points)
         todo = []
         for number, point in enumerate(points):
             point.key = self.key(point)
-            record = self.store.get(point.key)
+            record = self.store.get(point.key, point.missing, point.label)
             if record is None:
                 todo.append(number)
             else:
@@ -121,26 +146,30 @@ class Engine:
 
         scripts = self._scripts([points[number] for number in todo], todo)
         failures = []
-        with self._lock:
-            self.scripts_total += len(scripts)
+        progress = self.progress.start(stage, len(scripts))
 
         def work(script):
+            if self.stopping:
+                return
             try:
                 results = self._run_script(*script)
             except RunError as error:
                 results = []
-                with self._lock:
-                    failures.append(str(error))
+                if not self.stopping:
+                    with self._lock:
+                        failures.append(str(error))
+            if self.stopping:
+                return
             with self._lock:
                 for number, record in results:
                     records[number] = record
-                self.scripts_done += 1
-                sys.stderr.write(f"\r{self.label}: {self.scripts_done}/{self.scripts_total} scripts")
-                sys.stderr.flush()
+            progress.step()
 
         # Several cells may call run at once; the slots keep ngspice processes at jobs.
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             list(pool.map(work, scripts))
+        if self.stopping:
+            raise Interrupted()
         if failures:
             raise RunError("; ".join(sorted(failures)))
         return records
@@ -156,16 +185,24 @@ class Engine:
         return scripts
 
     def finish(self):
-        if self.scripts_total:
-            sys.stderr.write("\n")
-            sys.stderr.flush()
+        self.progress.finish()
+
+    def _ngspice(self, folder, log):
+        with self._slots:
+            if self.stopping:
+                raise RunError(f"{folder / 'deck.sp'}: not started, the command is stopping")
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            self._processes.add(process)
+            if self.stopping:
+                process.kill()
+            try:
+                return process.wait()
+            finally:
+                self._processes.discard(process)
 
     def _run_script(self, header, members):
-        stanzas = []
-        for index, (number, point) in enumerate(members):
-            stanzas.append(point.body.format(index=index, file=f"p{index:05d}.dat"))
-        control = template("control.sp").format(points="\n".join(stanzas))
-        deck = header.rstrip() + "\n" + control
+        deck = control_deck(header, [point for _, point in members])
         name = hashlib.sha256(deck.encode()).hexdigest()[:16]
         folder = self.build / "runs" / self.label / name
         if folder.exists():
@@ -174,9 +211,8 @@ class Engine:
         shutil.copyfile(self.kit.spiceinit, folder / ".spiceinit")
         (folder / "deck.sp").write_text(deck)
         log_path = folder / "ngspice.log"
-        with self._slots, open(log_path, "w") as log:
-            code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env,
-                                  stdout=log, stderr=subprocess.STDOUT, check=False).returncode
+        with open(log_path, "w") as log:
+            code = self._ngspice(folder, log)
         deck_name = folder / "deck.sp"
         if code != 0:
             raise RunError(f"{deck_name}: ngspice exited with {code}")
@@ -186,7 +222,7 @@ class Engine:
 
         results = []
         for index, (number, point) in enumerate(members):
-            wave = folder / f"p{index:05d}.dat"
+            wave = folder / wave_name(index)
             try:
                 columns = read_wrdata(wave, index, point.vectors)
                 record = point.reducer({role: columns[name] for role, name in point.roles.items()})

@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------------------
+# test_reports.py  Progress lines, summaries per corner, histograms, README
+# ------------------------------------------------------------------------------
+import io
+import json
+import re
+import struct
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from isowave import cli, ecsm, report
+from isowave.grid import Grid
+from isowave.spice.run import Progress
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+STAGE = "hot125 sg13g2_inv_2 round 2 of at most 5"
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("total", [1, 7, 10, 23])
+def test_log_gets_a_line_at_each_tenth(total):
+    stream = io.StringIO()
+    stage = Progress("ecsm", stream).start(STAGE, total)
+    for _ in range(total):
+        stage.step()
+    lines = stream.getvalue().splitlines()
+    assert "\r" not in stream.getvalue()
+    assert len(lines) == min(total, 10)
+    assert lines[-1] == f"ecsm: {STAGE}: {total}/{total} scripts"
+    done = [int(re.search(r": (\d+)/", line).group(1)) for line in lines]
+    assert done == sorted(done) and all(f"/{total} scripts" in line for line in lines)
+
+
+def test_terminal_line_is_redrawn():
+    stream = Terminal()
+    progress = Progress("ecsm", stream)
+    stage = progress.start(STAGE, 3)
+    for _ in range(3):
+        stage.step()
+    progress.finish()
+    text = stream.getvalue()
+    assert text.count("\r") == 3 and text.endswith("3/3 scripts\n")
+
+
+class StageEngine:
+    """Engine stand-in that keeps the stage named by each call and fails the first run."""
+
+    def __init__(self):
+        self.stages = []
+
+    def run(self, points, stage=""):
+        self.stages.append(stage)
+        raise RuntimeError("stop here")
+
+
+def test_rounds_are_named_with_corner_and_cell(setup, monkeypatch):
+    kit, corner, cell, _ = setup
+    engine = StageEngine()
+    monkeypatch.setattr(ecsm, "static_figures", lambda engine, bench, states, cell=None: (
+        {state: 1e-4 for state in states}, [("!A", 1e-9), ("A", 1e-9)]))
+    with pytest.raises(RuntimeError):
+        ecsm.characterise(engine, kit, corner, cell)
+    assert engine.stages == ["hot125 sg13g2_inv_2 round 1 of at most 5"]
+
+
+# ------------------------------------------------------------------------------
+# Summaries
+# ------------------------------------------------------------------------------
+
+def fake_result(corner):
+    worst = {"arc": "A->Y", "edge": "rise", "figure": "delay", "slew": 1e-11, "load": 1e-15, "measured": 2e-11,
+             "table": 2.05e-11, "error": 5e-13, "error_pct": 2.5, "ratio": 0.5, "bound": 1e-12,
+             "kind": "mid/grid", "round": 0}
+    return SimpleNamespace(
+        cell=SimpleNamespace(name="sg13g2_inv_2"),
+        corner=SimpleNamespace(name=corner, extrapolated=False, reference=True),
+        grid=Grid((1e-11, 2e-11), (1e-15, 2e-15)), checks=[worst], history=[worst], worst=worst,
+        arcs=[SimpleNamespace(arc=SimpleNamespace(related_pin="A", output="Y"), bump={"rise": 0.01})],
+        passed=False, rounds=0)
+
+
+def test_each_corner_keeps_its_summary(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(report, "histogram", lambda path, result: None)
+    kit = SimpleNamespace(area=lambda name: 3.6)
+    arguments = SimpleNamespace(cells="cells.txt")
+    reports = tmp_path / "reports"
+    for name in ("hot125", "typ25"):
+        result = fake_result(name)
+        cli.write_ecsm(arguments, kit, [result.corner], ["sg13g2_inv_2"], [result], tmp_path / "lib", reports)
+    for name in ("hot125", "typ25"):
+        records = json.loads((reports / name / "summary.json").read_text())
+        assert [record["corner"] for record in records] == [name]
+        assert name in (reports / name / "summary.md").read_text()
+    assert not (reports / "summary.json").exists()
+
+
+# ------------------------------------------------------------------------------
+# Histograms
+# ------------------------------------------------------------------------------
+
+def png_size(path):
+    data = Path(path).read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", data[16:24])
+
+
+def test_histogram_has_labelled_axes_and_size(tmp_path):
+    rows = [{"arc": "A->Y", "edge": edge, "error_pct": value} for edge in ("rise", "fall") for value in (-1.0, 0.5, 2.0)]
+    result = SimpleNamespace(cell=SimpleNamespace(name="sg13g2_inv_2"), corner=SimpleNamespace(name="hot125"),
+                             checks=rows)
+    figure = report.histogram_figure(result)
+    for axis in figure.axes:
+        assert axis.get_xlabel() and axis.get_ylabel()
+    report.histogram(tmp_path / "h.png", result)
+    width, height = png_size(tmp_path / "h.png")
+    assert width >= 800 and height >= 400
+
+
+# ------------------------------------------------------------------------------
+# README
+# ------------------------------------------------------------------------------
+
+def test_readme_names_every_option_and_jobs():
+    text = (REPOSITORY / "README.md").read_text()
+    options = set()
+    for action in cli.build_parser()._subparsers._group_actions[0].choices["ecsm"]._actions:
+        options.update(option for option in action.option_strings if option.startswith("--"))
+    options.discard("--help")
+    missing = sorted(option for option in options | {"--version", "JOBS", "build/lib/", "build/reports/ecsm/"}
+                     if option not in text)
+    assert missing == []

@@ -8,7 +8,7 @@ structure.
 ## 1. Use
 
 Two commands do all the set-up. The first installs the Python packages into `.venv` and
-characterises the cells of `cells.txt` at every corner, writing `build/lib/isowave_sg13g2_CORNER.lib`:
+characterises the cells of `cells.txt` at every corner:
 
     make
 
@@ -16,33 +16,50 @@ The second installs the same packages and runs the tests:
 
     make test
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The machine's default PDK is another kit,
-so isowave always runs ngspice with `PDK=ihp-sg13g2`.
+`make` writes one library a corner to `build/lib/isowave_sg13g2_CORNER.lib` and its reports to
+`build/reports/ecsm/CORNER/`. It starts as many ngspice processes as the machine has cores, and
+`make JOBS=2` holds it to two. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The
+machine's default PDK is another kit, so isowave always runs ngspice with `PDK=ihp-sg13g2`.
 
 The command itself is `isowave`, with four subcommands. Only `ecsm` is built so far. `drive`, `net`
-and `correlate` exit with code 2 and the line "not built yet".
+and `correlate` exit with code 2 and the line "not built yet". `isowave --version` prints the
+version.
 
     isowave ecsm cells.txt --corner hot125 -o lib/
 
-The options shared by all subcommands are listed below.
+The options of `ecsm` are listed below. All but `-o` are shared by every subcommand.
 
 | option | default | meaning |
 |---|---|---|
-| --corner NAME | all four | corner from signoff/isowave.limits.toml, repeatable |
+| -o, --output DIR | lib | folder for the Liberty files, isowave_sg13g2_CORNER.lib |
+| --corner NAME | all four | corner from the limits file, repeatable |
 | --jobs N | the number of cores | ngspice processes at once |
 | --build DIR | build | run folders, cache and reports |
 | --no-cache | off | simulate again where a cached result exists |
 | --keep-waves | off | keep the raw wrdata files |
+| --kit NAME | the limits file's kit | process kit, ihp-sg13g2 only |
+| --limits FILE | signoff/isowave.limits.toml | locked limits file that names the corners |
 
 Each cell is checked against fresh ngspice runs at points between its grid points, and points are
 added to its grid where a check misses 5% or 2 ps. A cell that still misses is left out of that
 corner's library, and the command names it on stderr with its worst error. The summary table is
-printed and written to build/reports/ecsm/, with a CSV of every check point and an error histogram
-for each cell and corner.
+printed and written for each corner to `build/reports/ecsm/CORNER/summary.md` and `summary.json`,
+beside a CSV of every check point and an error histogram for each cell. Its worst error is the
+check point that uses most of its bound, which need not be the largest error in percent.
 
-Exit code 2 means bad input (an unknown cell, corner or kit, an empty cell list, a missing kit
-file), with one line on stderr and nothing written. Exit code 1 means a failed ngspice run, with
-its deck named.
+Progress goes to stderr as one line a stage, naming the corner, the cell and the refinement round
+with the scripts done against the total of that stage. On a terminal the line is redrawn in place,
+and in a log a line is printed at each tenth of the stage.
+
+Exit code 2 means bad input (an unknown cell, corner or kit, an empty cell list or one that is not
+UTF-8 text, a missing kit file, an output or build path that is or lies under a file, a build
+folder in use by another isowave process), with one line on stderr and nothing written. Exit code 1
+means a failed ngspice run, with its deck named. SIGINT and SIGTERM end the ngspice processes that
+isowave started and exit with 130 and 143. The libraries and reports are written under a temporary
+name and renamed, so an interrupted run leaves the earlier files whole.
+
+A cached result is used only when its stored digest and fields check out. Any other record is
+simulated again, with one line on stderr naming its file.
 
 ## 2. Corners
 

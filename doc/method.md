@@ -29,14 +29,19 @@ between samples. The measured figures are defined below.
 |---|---|
 | delay | output at output_threshold_pct minus input at input_threshold_pct |
 | slew | output between the slew thresholds, divided by slew_derate_from_library |
-| internal energy | supply energy over the run, less leakage, less C vdd² when the output rises |
-| pin capacitance | charge from the ramping source over the run, divided by vdd; the median over the grid is written, with the range |
+| internal energy | supply energy over the run, less leakage, less C vdd² when the output rises. Leakage is the static bench's supply current with the output open, at the start vector up to the input's 50% crossing and at the end vector after it. |
+| pin capacitance | charge drawn from the ramping source from the start to the end of the input ramp, divided by vdd. Rise and fall are kept separate, and the median over the grid is written with the minimum and maximum as the range. |
 | leakage | power from every source at the `when` state, the supply and each input held high |
 | bump | largest excursion beyond the starting rail before the output reaches its midpoint |
 
 Leakage counts the inputs as well as the supply, because gate leakage from an input held high is
 drawn from the driving cell. For sg13g2_inv_2 with A high at cold_m40 the input's part is several
 times the supply's.
+
+The pin charge stops at the end of the input ramp. Charge keeps flowing into the input while the
+output settles after the ramp, but a driver's own edge has ended by then. The leakage in the
+internal energy comes from the static bench and not from the last samples of the run, because the
+supply current there still rings by many times the leakage.
 
 A point counts as settled when the output lies within 1% of vdd of its final rail and the mean
 supply and input currents over the last tenth of the run are below 1% of their peaks. The currents
@@ -64,9 +69,15 @@ after the last round is left out of the library and listed with its worst error.
 
 Each point's result is stored under a SHA-256 key over the deck header, the point's control stanza,
 the ngspice version line, the `.spiceinit`, every OSDI file it loads, every file reached through
-`.lib` and `.include` along the sourcepath, and the measurement code with its levels and
-thresholds. A change to any of these simulates the point again. Raw waveforms are reduced to
-crossing times and charges and then deleted.
+`.lib` and `.include` along the sourcepath, the stored levels and thresholds, and the source of
+every module that writes a control block or reduces a waveform (measure.py, benches.py,
+spice/script.py and the deck templates). A change to any of these simulates the point again. Raw
+waveforms are reduced to crossing times and charges and then deleted.
+
+Each stored file holds its record and a SHA-256 digest of it. On reading, a file that is not JSON,
+fails its digest or lacks a field of its kind is simulated again, and one line on stderr names it.
+A transient record must hold its stop time, end voltage and settling flag, and a settled one also
+its crossing times, supply and input charges and bump.
 
 ## 5. Libraries
 
