@@ -158,10 +158,6 @@ class BuildLock:
 class Stopped(BaseException):
     """SIGINT or SIGTERM reached the command."""
 
-    def __init__(self, number):
-        super().__init__(number)
-        self.number = number
-
 
 _engines = []
 _signals = []
@@ -257,7 +253,7 @@ def main(argv=None):
     except RunError as error:
         sys.stderr.write(f"isowave {arguments.command}: failed run: {error}\n")
         return 1
-    except (Stopped, Interrupted) as stop:
+    except (Stopped, Interrupted):
         number = _signals[0] if _signals else signal.SIGINT
         sys.stderr.write(f"isowave {arguments.command}: stopped by {signal.Signals(number).name}; "
                          f"its ngspice runs were ended and earlier outputs left as they were\n")

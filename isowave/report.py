@@ -71,6 +71,8 @@ def summary_records(results):
                                                    "table", "error", "error_pct", "ratio")} if worst else None,
             "bump": {f"{tables.arc.related_pin}->{tables.arc.output} {edge}": value
                      for tables in result.arcs for edge, value in tables.bump.items()},
+            "pin_capacitance": {pin: {edge: list(values) for edge, values in edges.items()}
+                                for pin, edges in result.pin_caps.items()},
         })
     return records
 

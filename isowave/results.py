@@ -70,6 +70,21 @@ def render(summary, report, models, ci_seconds, ci_command, note=""):
             f"{median:.1f}%" if median is not None else "no kit table"))
     lines += [
         "",
+        "The input pin capacitance is the charge drawn from the ramping source during the input",
+        "ramp, over the swing. The median over the written grid is given with its range, rise and",
+        "fall apart, in fF.",
+        "",
+        "| cell | corner | pin | rise | fall |",
+        "|---|---|---|---|---|",
+    ]
+    for record in summary:
+        for pin, edges in record["pin_capacitance"].items():
+            lines.append("| {} | {} | {} | {} | {} |".format(
+                record["cell"], record["corner"], pin,
+                *(f"{1e15 * edges[edge][0]:.2f} ({1e15 * edges[edge][1]:.2f} to {1e15 * edges[edge][2]:.2f})"
+                  for edge in ("rise", "fall"))))
+    lines += [
+        "",
         "## 2. Sign-off",
         "",
         f"The sign-off's verdict was {report.get('verdict', 'missing')}. Its corner medians against the kit's",

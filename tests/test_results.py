@@ -47,6 +47,7 @@ def summary(cell="sg13g2_inv_2", corner="hot125", kit_table=True):
         "slews": [1e-11, 2e-11], "loads": [1e-15, 2e-15, 4e-15],
         "added_slews": [], "added_loads": [2e-15],
         "worst": {"error_pct": -3.0, "error": -1.5e-12, "figure": "delay", "edge": "rise", "ratio": 0.75},
+        "pin_capacitance": {"A": {"rise": [5.356e-15, 4.586e-15, 6.336e-15], "fall": [5.172e-15, 4.487e-15, 6.334e-15]}},
     }]
 
 
@@ -56,6 +57,12 @@ def test_page_names_added_points_and_median(tmp_path):
     assert "| sg13g2_inv_2 | hot125 | 2x3 | none | 2.00 |" in text
     assert "10.0%" in text and "75%" in text
     assert "10.0 minutes" in text
+
+
+def test_page_gives_pin_capacitance_by_edge(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    text = results.render(summary(), {"verdict": "SIGNOFF PASS", "figures": {}}, tmp_path, None, "ci")
+    assert "| sg13g2_inv_2 | hot125 | A | 5.36 (4.59 to 6.34) | 5.17 (4.49 to 6.33) |" in text
 
 
 def test_page_without_kit_table_says_so(tmp_path):
