@@ -63,10 +63,10 @@ def internal(setup, record, edge):
 
 def test_corner_and_grid(setup):
     _, corner, cell, bench = setup
-    assert bench.vdd == pytest.approx(VDD)
+    assert bench.vdd == pytest.approx(VDD, rel=1e-6, abs=0)
     assert corner.temp == 125
-    assert max(cell.loads) == pytest.approx(LOAD)
-    assert min(cell.slews) == pytest.approx(SLEW)
+    assert max(cell.loads) == pytest.approx(LOAD, rel=1e-6, abs=0)
+    assert min(cell.slews) == pytest.approx(SLEW, rel=1e-6, abs=0)
 
 
 @pytest.mark.ngspice

@@ -97,7 +97,7 @@ def test_wrdata_reads_its_point(tmp_path):
     path = tmp_path / "p00003.dat"
     path.write_text(wrdata_text(3))
     columns = read_wrdata(path, 3, ["time", "v(a)", "v(y)"])
-    assert list(columns["v(y)"]) == pytest.approx([1.08, 0.72, 0.36, 0.0])
+    assert list(columns["v(y)"]) == pytest.approx([1.08, 0.72, 0.36, 0.0], rel=1e-6, abs=0)
     assert list(columns["point"]) == [3.0] * 4
 
 
@@ -405,7 +405,7 @@ def shifted_library(shipped, **header):
 ])
 def test_point_key_follows_library_thresholds(kit, corner, cell, shipped, bench, states, tmp_path, name, value):
     other = CellBench(kit, corner, cell, library=shifted_library(shipped, **{name: value}))
-    assert other.thresholds[name] == pytest.approx(value / 100)
+    assert other.thresholds[name] == pytest.approx(value / 100, rel=1e-6, abs=0)
     assert other.reduction != bench.reduction
 
     engine = Engine(kit, build=tmp_path)
@@ -450,7 +450,7 @@ def test_real_drive_settles_first_time(kit, bench, states, tmp_path):
     record = ecsm.run_settled(engine, bench, [(state, SLEW, LOAD, drive)])[0]
     t_stop, _ = bench.stop_time(SLEW, LOAD, state.input_edge, drive)
     assert record["settled"]
-    assert engine.calls == [[pytest.approx(t_stop)]]
+    assert engine.calls == [[pytest.approx(t_stop, rel=1e-6, abs=0)]]
 
 
 @pytest.mark.ngspice
@@ -461,9 +461,9 @@ def test_unsettled_output_reruns_at_twice_stop(kit, bench, states, tmp_path):
     state = states["rise"]
     record = ecsm.run_settled(engine, bench, [(state, SLEW, LOAD, 0.75e-3)])[0]
     t_stop, _ = bench.stop_time(SLEW, LOAD, state.input_edge, 0.75e-3)
-    assert engine.calls == [[pytest.approx(t_stop)], [pytest.approx(2 * t_stop)]]
+    assert engine.calls == [[pytest.approx(t_stop, rel=1e-6, abs=0)], [pytest.approx(2 * t_stop, rel=1e-6, abs=0)]]
     assert record["settled"]
-    assert record["t_stop"] == pytest.approx(2 * t_stop)
+    assert record["t_stop"] == pytest.approx(2 * t_stop, rel=1e-6, abs=0)
 
 
 @pytest.mark.ngspice
@@ -475,7 +475,7 @@ def test_output_short_of_top_level_reruns_at_twice_stop(kit, bench, states, tmp_
     record = ecsm.run_settled(engine, bench, [(state, SLEW, LOAD, 1e-3)])[0]
     t_stop, _ = bench.stop_time(SLEW, LOAD, state.input_edge, 1e-3)
     assert record["settled"]
-    assert record["t_stop"] == pytest.approx(2 * t_stop)
+    assert record["t_stop"] == pytest.approx(2 * t_stop, rel=1e-6, abs=0)
 
 
 @pytest.mark.ngspice

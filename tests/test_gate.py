@@ -25,7 +25,7 @@ LIMITS = REPOSITORY / "signoff" / "isowave.limits.toml"
 @pytest.mark.parametrize("measured, expected", [
     (10e-12, 2e-12), (40e-12, 2e-12), (41e-12, 2.05e-12), (100e-12, 5e-12), (-100e-12, 5e-12)])
 def test_bound_is_five_percent_or_two_ps(measured, expected):
-    assert ecsm.bound(measured) == pytest.approx(expected)
+    assert ecsm.bound(measured) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -81,8 +81,8 @@ def compare(delays, check_delay_by_state, table_delay=100e-12):
 def test_slowest_state_is_compared(order):
     slow, fast = order
     rows = compare({slow: 100e-12, fast: 80e-12}, {slow: 100e-12, fast: 80e-12})
-    assert all(row["measured"] == pytest.approx(100e-12) for row in rows if row["figure"] == "delay")
-    assert max(row["ratio"] for row in rows) == pytest.approx(0.0)
+    assert all(row["measured"] == pytest.approx(100e-12, rel=1e-6, abs=0) for row in rows if row["figure"] == "delay")
+    assert max(row["ratio"] for row in rows) == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("offset, passes", [(4.99e-12, True), (5.01e-12, False)])
@@ -197,5 +197,5 @@ def test_written_tables_read_back(small_library):
     for edge in ("rise", "fall"):
         assert np.allclose(tables[f"cell_{edge}"], arc.delay[edge], rtol=1e-5, atol=0)
         assert np.allclose(tables[f"{edge}_transition"], arc.slew[edge], rtol=1e-5, atol=0)
-    assert library.cell("sg13g2_inv_2").loads == pytest.approx([1e-15, 2e-15])
+    assert library.cell("sg13g2_inv_2").loads == pytest.approx([1e-15, 2e-15], rel=1e-6, abs=0)
     assert library.header["nom_temperature"] == 125

@@ -38,12 +38,12 @@ def scores(checks, ratios, rest=0.5):
 # ------------------------------------------------------------------------------
 
 def test_midpoint_is_geometric():
-    assert midpoint(1e-15, 4e-15) == pytest.approx(2e-15, rel=1e-12)
-    assert midpoint(1e-11, 1.6e-10) == pytest.approx(4e-11, rel=1e-12)
+    assert midpoint(1e-15, 4e-15) == pytest.approx(2e-15, rel=1e-12, abs=0)
+    assert midpoint(1e-11, 1.6e-10) == pytest.approx(4e-11, rel=1e-12, abs=0)
 
 
 def test_mean_is_arithmetic():
-    assert mean(1e-15, 4e-15) == pytest.approx(2.5e-15, rel=1e-12)
+    assert mean(1e-15, 4e-15) == pytest.approx(2.5e-15, rel=1e-12, abs=0)
 
 
 def test_check_point_count_for_3x4_grid():
@@ -65,9 +65,9 @@ def test_slew_midpoints_are_geometric_or_arithmetic():
     for check in grid().check_points():
         i = check.slew_interval
         if check.slew_kind == MIDDLE:
-            assert check.slew == pytest.approx(math.sqrt(SLEWS[i] * SLEWS[i + 1]), rel=1e-12)
+            assert check.slew == pytest.approx(math.sqrt(SLEWS[i] * SLEWS[i + 1]), rel=1e-12, abs=0)
         elif check.slew_kind == MEAN:
-            assert check.slew == pytest.approx(0.5 * (SLEWS[i] + SLEWS[i + 1]), rel=1e-12)
+            assert check.slew == pytest.approx(0.5 * (SLEWS[i] + SLEWS[i + 1]), rel=1e-12, abs=0)
         else:
             assert check.slew == SLEWS[check.slew_interval]
 
@@ -76,9 +76,9 @@ def test_load_midpoints_are_geometric_or_arithmetic():
     for check in grid().check_points():
         j = check.load_interval
         if check.load_kind == MIDDLE:
-            assert check.load == pytest.approx(math.sqrt(LOADS[j] * LOADS[j + 1]), rel=1e-12)
+            assert check.load == pytest.approx(math.sqrt(LOADS[j] * LOADS[j + 1]), rel=1e-12, abs=0)
         elif check.load_kind == MEAN:
-            assert check.load == pytest.approx(0.5 * (LOADS[j] + LOADS[j + 1]), rel=1e-12)
+            assert check.load == pytest.approx(0.5 * (LOADS[j] + LOADS[j + 1]), rel=1e-12, abs=0)
         else:
             assert check.load == LOADS[check.load_interval]
 
@@ -87,10 +87,10 @@ def test_last_intervals_are_checked():
     checks = grid().check_points()
     last_slew = find(checks, MIDDLE, GRID, 1, 3)
     last_load = find(checks, GRID, MIDDLE, 2, 2)
-    assert last_slew.slew == pytest.approx(8e-11, rel=1e-12)
+    assert last_slew.slew == pytest.approx(8e-11, rel=1e-12, abs=0)
     assert last_slew.load == LOADS[-1]
     assert last_load.slew == SLEWS[-1]
-    assert last_load.load == pytest.approx(3.2e-14, rel=1e-12)
+    assert last_load.load == pytest.approx(3.2e-14, rel=1e-12, abs=0)
 
 
 def test_every_cell_centre_is_checked():
@@ -149,7 +149,7 @@ def test_miss_along_a_whole_interval_adds_one_point():
     before = grid()
     checks = before.check_points()
     after = before.refined(scores(checks, {(MIDDLE, GRID, 0, j): 2.0 for j in range(4)}))
-    assert after.added_slews == (pytest.approx(2e-11, rel=1e-12),)
+    assert after.added_slews == (pytest.approx(2e-11, rel=1e-12, abs=0),)
     assert after.slews == (1e-11, after.added_slews[0], 4e-11, 1.6e-10)
 
 
@@ -264,7 +264,7 @@ def test_added_points_are_kept_in_later_rounds():
     first = grid().refined(scores(grid().check_points(), {(MIDDLE, GRID, 0, 0): 2.0}))
     second = first.refined(scores(first.check_points(), {(GRID, MIDDLE, 0, 2): 2.0}))
     assert second.added_slews == first.added_slews
-    assert second.added_loads == (pytest.approx(math.sqrt(LOADS[2] * LOADS[3]), rel=1e-12),)
+    assert second.added_loads == (pytest.approx(math.sqrt(LOADS[2] * LOADS[3]), rel=1e-12, abs=0),)
     assert second.shipped_slews == SLEWS and second.shipped_loads == LOADS
 
 

@@ -183,7 +183,7 @@ def test_ports(kit):
 
 
 def test_area(kit):
-    assert kit.area("sg13g2_inv_2") == pytest.approx(1.92 * 3.78, rel=1e-12)
+    assert kit.area("sg13g2_inv_2") == pytest.approx(1.92 * 3.78, rel=1e-12, abs=0)
 
 
 def test_unknown_cell_raises(kit):
@@ -205,26 +205,26 @@ def test_header_thresholds(slow):
         assert header[f"slew_lower_threshold_pct_{edge}"] == 20
         assert header[f"slew_upper_threshold_pct_{edge}"] == 80
     assert header["slew_derate_from_library"] == 1
-    assert slow.thresholds()["slew_upper_threshold_pct_rise"] == pytest.approx(0.8)
+    assert slow.thresholds()["slew_upper_threshold_pct_rise"] == pytest.approx(0.8, rel=1e-6, abs=0)
 
 
 def test_header_units(slow):
     header = slow.header
     assert header["source"] == "sg13g2_stdcell_slow_1p08V_125C"
-    assert header["time_unit"] == pytest.approx(1e-9)
-    assert header["cap_unit"] == pytest.approx(1e-12)
-    assert header["voltage_unit"] == pytest.approx(1.0)
-    assert header["nom_voltage"] == pytest.approx(1.08)
+    assert header["time_unit"] == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert header["cap_unit"] == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert header["voltage_unit"] == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert header["nom_voltage"] == pytest.approx(1.08, rel=1e-6, abs=0)
     assert header["nom_temperature"] == 125
 
 
 def test_inverter_grid(slow):
     cell = slow.cell("sg13g2_inv_2")
     assert len(cell.slews) == 7 and len(cell.loads) == 7
-    assert cell.slews[0] == pytest.approx(18.6e-12, rel=1e-9)
-    assert cell.slews[-1] == pytest.approx(2.5074e-9, rel=1e-9)
-    assert cell.loads[0] == pytest.approx(1e-15, rel=1e-9)
-    assert cell.loads[-1] == pytest.approx(600e-15, rel=1e-9)
+    assert cell.slews[0] == pytest.approx(18.6e-12, rel=1e-9, abs=0)
+    assert cell.slews[-1] == pytest.approx(2.5074e-9, rel=1e-9, abs=0)
+    assert cell.loads[0] == pytest.approx(1e-15, rel=1e-9, abs=0)
+    assert cell.loads[-1] == pytest.approx(600e-15, rel=1e-9, abs=0)
     assert cell.slews == sorted(cell.slews) and cell.loads == sorted(cell.loads)
 
 

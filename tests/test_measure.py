@@ -25,25 +25,25 @@ LEVELS = (0.2, 0.5, 0.8)
 # ------------------------------------------------------------------------------
 
 def test_last_rising_crossing():
-    assert crossing([0, 1, 2, 3, 4], [0, 1, 0, 1, 0], 0.5, "rise") == pytest.approx(2.5)
+    assert crossing([0, 1, 2, 3, 4], [0, 1, 0, 1, 0], 0.5, "rise") == pytest.approx(2.5, rel=1e-6, abs=0)
 
 
 def test_last_falling_crossing():
-    assert crossing([0, 1, 2, 3, 4], [0, 1, 0, 1, 0], 0.5, "fall") == pytest.approx(3.5)
+    assert crossing([0, 1, 2, 3, 4], [0, 1, 0, 1, 0], 0.5, "fall") == pytest.approx(3.5, rel=1e-6, abs=0)
 
 
 def test_crossing_ignores_other_direction():
-    assert crossing([0, 1, 2, 3], [1, 0, 1, 1], 0.5, "fall") == pytest.approx(0.5)
-    assert crossing([0, 1, 2, 3], [1, 0, 1, 1], 0.5, "rise") == pytest.approx(1.5)
+    assert crossing([0, 1, 2, 3], [1, 0, 1, 1], 0.5, "fall") == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert crossing([0, 1, 2, 3], [1, 0, 1, 1], 0.5, "rise") == pytest.approx(1.5, rel=1e-6, abs=0)
 
 
 def test_crossing_is_linear_between_samples():
-    assert crossing([0.0, 1.0, 2.0], [0.0, 0.2, 1.0], 0.6, "rise") == pytest.approx(1.5)
-    assert crossing([0.0, 1e-12, 3e-12], [1.2, 1.0, 0.2], 0.4, "fall") == pytest.approx(2.5e-12)
+    assert crossing([0.0, 1.0, 2.0], [0.0, 0.2, 1.0], 0.6, "rise") == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert crossing([0.0, 1e-12, 3e-12], [1.2, 1.0, 0.2], 0.4, "fall") == pytest.approx(2.5e-12, rel=1e-6, abs=0)
 
 
 def test_crossing_on_a_sample():
-    assert crossing([0, 1, 2, 3], [0.0, 0.5, 0.5, 1.0], 0.5, "rise") == pytest.approx(1.0)
+    assert crossing([0, 1, 2, 3], [0.0, 0.5, 0.5, 1.0], 0.5, "rise") == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("wave, direction", [
@@ -59,7 +59,7 @@ def test_wave_that_never_crosses_raises(wave, direction):
 
 
 def test_wave_just_reaching_level_crosses():
-    assert crossing([0, 1, 2, 3], [0.0, 0.2, 0.4, 0.5], 0.5, "rise") == pytest.approx(3.0)
+    assert crossing([0, 1, 2, 3], [0.0, 0.2, 0.4, 0.5], 0.5, "rise") == pytest.approx(3.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("time, wave", [
@@ -101,20 +101,20 @@ def test_level_key():
 
 
 def test_delay():
-    assert delay(RISING, 0.5, 0.5) == pytest.approx(15e-12)
-    assert delay(FALLING, 0.5, 0.5) == pytest.approx(12e-12)
+    assert delay(RISING, 0.5, 0.5) == pytest.approx(15e-12, rel=1e-6, abs=0)
+    assert delay(FALLING, 0.5, 0.5) == pytest.approx(12e-12, rel=1e-6, abs=0)
 
 
 def test_rising_slew():
-    assert slew(RISING, 0.2, 0.8, "rise") == pytest.approx(15e-12)
+    assert slew(RISING, 0.2, 0.8, "rise") == pytest.approx(15e-12, rel=1e-6, abs=0)
 
 
 def test_falling_slew():
-    assert slew(FALLING, 0.2, 0.8, "fall") == pytest.approx(12e-12)
+    assert slew(FALLING, 0.2, 0.8, "fall") == pytest.approx(12e-12, rel=1e-6, abs=0)
 
 
 def test_slew_derate():
-    assert slew(RISING, 0.2, 0.8, "rise", derate=0.6) == pytest.approx(25e-12)
+    assert slew(RISING, 0.2, 0.8, "rise", derate=0.6) == pytest.approx(25e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edge, lower, upper", [
@@ -130,7 +130,7 @@ def test_slew_not_positive_raises(edge, lower, upper):
 
 @pytest.mark.parametrize("edge, lower, upper", [("rise", 20e-12, 20.001e-12), ("fall", 20.001e-12, 20e-12)])
 def test_smallest_positive_slew(edge, lower, upper):
-    assert slew(record({}, {0.2: lower, 0.8: upper}), 0.2, 0.8, edge) == pytest.approx(1e-15, rel=1e-3)
+    assert slew(record({}, {0.2: lower, 0.8: upper}), 0.2, 0.8, edge) == pytest.approx(1e-15, rel=1e-3, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -282,16 +282,16 @@ def reduce(columns, output_edge="rise", stop=T_STOP, ramp=(START, START + RAMP))
 
 def test_rc_step_delay_and_slew():
     result = reduce(step_response())
-    assert delay(result, 0.5, 0.5) == pytest.approx(TAU * math.log(2), rel=1e-6)
-    assert slew(result, 0.2, 0.8, "rise") == pytest.approx(TAU * math.log(4), rel=1e-6)
-    assert result["in"]["0.5000"] == pytest.approx(T50, rel=1e-9)
-    assert result["in"]["0.2000"] == pytest.approx(START + 0.2 * RAMP, rel=1e-9)
+    assert delay(result, 0.5, 0.5) == pytest.approx(TAU * math.log(2), rel=1e-6, abs=0)
+    assert slew(result, 0.2, 0.8, "rise") == pytest.approx(TAU * math.log(4), rel=1e-6, abs=0)
+    assert result["in"]["0.5000"] == pytest.approx(T50, rel=1e-9, abs=0)
+    assert result["in"]["0.2000"] == pytest.approx(START + 0.2 * RAMP, rel=1e-9, abs=0)
 
 
 def test_rc_step_falling_delay_and_slew():
     result = reduce(step_response("fall"), "fall")
-    assert delay(result, 0.5, 0.5) == pytest.approx(TAU * math.log(2), rel=1e-6)
-    assert slew(result, 0.2, 0.8, "fall") == pytest.approx(TAU * math.log(4), rel=1e-6)
+    assert delay(result, 0.5, 0.5) == pytest.approx(TAU * math.log(2), rel=1e-6, abs=0)
+    assert slew(result, 0.2, 0.8, "fall") == pytest.approx(TAU * math.log(4), rel=1e-6, abs=0)
 
 
 def test_rc_step_charges():
@@ -302,7 +302,7 @@ def test_rc_step_charges():
     assert result["q_in_ramp"] == pytest.approx(C_IN * VDD, rel=1e-3, abs=0)
     assert pin_capacitance(result, VDD, "rise") == pytest.approx(C_IN, rel=1e-3, abs=0)
     assert result["t_stop"] == T_STOP
-    assert result["v_out_end"] == pytest.approx(VDD, rel=1e-6)
+    assert result["v_out_end"] == pytest.approx(VDD, rel=1e-6, abs=0)
 
 
 def test_rc_step_falling_input_charge():
@@ -369,7 +369,7 @@ def test_waveform_just_short_of_stop_raises():
 
 def test_waveform_within_stop_tolerance_passes():
     result = reduce(step_response(), stop=T_STOP * (1 + 5e-7))
-    assert result["t_stop"] == pytest.approx(T_STOP * (1 + 5e-7))
+    assert result["t_stop"] == pytest.approx(T_STOP * (1 + 5e-7), rel=1e-6, abs=0)
 
 
 def test_output_short_of_its_rail_asks_for_a_rerun():
@@ -409,4 +409,4 @@ def test_no_bump_on_a_clean_edge():
 
 def test_bump_below_starting_rail():
     result = reduce(step_response(dip=0.03))
-    assert result["bump"] == pytest.approx(0.03, rel=1e-3)
+    assert result["bump"] == pytest.approx(0.03, rel=1e-3, abs=0)

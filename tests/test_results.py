@@ -18,7 +18,7 @@ def write_reference(folder, rows, corner="hot125"):
 def test_median_of_relative_errors(tmp_path):
     # 10%, 30% and 20% apart, in that order
     write_reference(tmp_path, [("c", 110, 100), ("c", 70, 100), ("c", 120, 100)])
-    assert results.kit_medians(tmp_path, "hot125")["c"] == pytest.approx(20.0)
+    assert results.kit_medians(tmp_path, "hot125")["c"] == pytest.approx(20.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
@@ -26,8 +26,8 @@ def test_median_of_two_cells_kept_apart(tmp_path, order):
     rows = {1: ("a", 105, 100), 2: ("b", 150, 100)}
     write_reference(tmp_path, [rows[order[0]], rows[order[1]]])
     medians = results.kit_medians(tmp_path, "hot125")
-    assert medians["a"] == pytest.approx(5.0)
-    assert medians["b"] == pytest.approx(50.0)
+    assert medians["a"] == pytest.approx(5.0, rel=1e-6, abs=0)
+    assert medians["b"] == pytest.approx(50.0, rel=1e-6, abs=0)
 
 
 def test_missing_reference_fails(tmp_path):

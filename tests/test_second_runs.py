@@ -127,7 +127,7 @@ print total
 .end
 """
     second = run_deck(kit, tmp_path / "op", deck)["total"]
-    assert first == pytest.approx(second, rel=0.01)
+    assert first == pytest.approx(second, rel=0.01, abs=0)
     assert first > 0
 
 
@@ -165,5 +165,5 @@ meas tran peak max v(y) from=0 to={half:g}
 .end
 """
     second = run_deck(kit, tmp_path / "bump", deck)["peak"] - corner.vdd
-    assert first["bump"] == pytest.approx(second, rel=0.02), (first["bump"], second)
+    assert first["bump"] == pytest.approx(second, rel=0.02, abs=0), (first["bump"], second)
     assert 0.01 < first["bump"] < 0.3

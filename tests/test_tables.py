@@ -29,7 +29,7 @@ def test_corners_all_differ():
 
 @pytest.mark.parametrize("x, y", [(x, y) for x in SLEWS for y in LOADS])
 def test_exact_on_grid_points(x, y):
-    assert interpolate(SLEWS, LOADS, plane_table(), x, y) == pytest.approx(bilinear(x, y), rel=1e-12)
+    assert interpolate(SLEWS, LOADS, plane_table(), x, y) == pytest.approx(bilinear(x, y), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("x, y", [
@@ -42,7 +42,7 @@ def test_exact_on_grid_points(x, y):
     (6e-11, 2e-14),             # on the last load, off the slews
 ])
 def test_bilinear_surface_is_reproduced(x, y):
-    assert interpolate(SLEWS, LOADS, plane_table(), x, y) == pytest.approx(bilinear(x, y), rel=1e-12)
+    assert interpolate(SLEWS, LOADS, plane_table(), x, y) == pytest.approx(bilinear(x, y), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("x, y", [
@@ -54,7 +54,7 @@ def test_bilinear_surface_is_reproduced(x, y):
     (8e-10, 3e-15),             # past the slews, inside the loads
 ])
 def test_bilinear_surface_is_extrapolated(x, y):
-    assert interpolate(SLEWS, LOADS, plane_table(), x, y) == pytest.approx(bilinear(x, y), rel=1e-12)
+    assert interpolate(SLEWS, LOADS, plane_table(), x, y) == pytest.approx(bilinear(x, y), rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -72,27 +72,27 @@ VALUES = [
 
 def test_hand_value_in_first_cell():
     # u = v = 0.25: 0.5625 * 1 + 0.1875 * 3 + 0.1875 * 2 + 0.0625 * 10
-    assert interpolate(INDEX_1, INDEX_2, VALUES, 1.25, 12.5) == pytest.approx(2.125, rel=1e-12)
+    assert interpolate(INDEX_1, INDEX_2, VALUES, 1.25, 12.5) == pytest.approx(2.125, rel=1e-12, abs=0)
 
 
 def test_hand_value_in_last_cell():
     # u = 0.5, v = 0.75: 0.125 * 10 + 0.125 * 6 + 0.375 * 7 + 0.375 * 30
-    assert interpolate(INDEX_1, INDEX_2, VALUES, 3.0, 35.0) == pytest.approx(15.875, rel=1e-12)
+    assert interpolate(INDEX_1, INDEX_2, VALUES, 3.0, 35.0) == pytest.approx(15.875, rel=1e-12, abs=0)
 
 
 def test_hand_value_on_one_axis():
     # On slew point 2.0, v = 0.5 between 10 and 7
-    assert interpolate(INDEX_1, INDEX_2, VALUES, 2.0, 30.0) == pytest.approx(8.5, rel=1e-12)
+    assert interpolate(INDEX_1, INDEX_2, VALUES, 2.0, 30.0) == pytest.approx(8.5, rel=1e-12, abs=0)
 
 
 def test_hand_value_past_last_points():
     # Last cell at u = 1.5, v = 1.25: 0.125 * 10 - 0.375 * 6 - 0.625 * 7 + 1.875 * 30
-    assert interpolate(INDEX_1, INDEX_2, VALUES, 5.0, 45.0) == pytest.approx(50.875, rel=1e-12)
+    assert interpolate(INDEX_1, INDEX_2, VALUES, 5.0, 45.0) == pytest.approx(50.875, rel=1e-12, abs=0)
 
 
 def test_hand_value_below_first_points():
     # First cell at u = v = -0.5: 2.25 * 1 - 0.75 * 3 - 0.75 * 2 + 0.25 * 10
-    assert interpolate(INDEX_1, INDEX_2, VALUES, 0.5, 5.0) == pytest.approx(1.0, rel=1e-12)
+    assert interpolate(INDEX_1, INDEX_2, VALUES, 0.5, 5.0) == pytest.approx(1.0, rel=1e-12, abs=0)
 
 
 def test_linear_beyond_one_axis():
@@ -111,7 +111,7 @@ def test_just_past_last_point_uses_end_interval():
     inside = interpolate(INDEX_1, INDEX_2, VALUES, 4.0, 40.0)
     outside = interpolate(INDEX_1, INDEX_2, VALUES, 4.0 * (1 + 1e-9), 40.0)
     slope = (30.0 - 7.0) / 2.0
-    assert outside - inside == pytest.approx(slope * 4.0e-9, rel=1e-4)
+    assert outside - inside == pytest.approx(slope * 4.0e-9, rel=1e-4, abs=0)
 
 
 # ------------------------------------------------------------------------------
