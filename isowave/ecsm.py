@@ -105,7 +105,7 @@ def static_figures(engine, bench, states, cell=None):
         for levels in arcmod.leakage_vectors(cell, when):
             rows.append((when, levels))
             points.append(bench.static_point(levels, f"leakage {when}", False))
-    records = engine.run(points)
+    records = engine.run(points, f"{bench.corner.name} {bench.cell.name} static bench")
 
     currents = {}
     for key, record in zip(keys, records):

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from isowave import cli, ecsm, report
+from isowave import arcs, cli, ecsm, report
 from isowave.grid import Grid
 from isowave.spice.run import Progress
 
@@ -71,6 +71,14 @@ def test_rounds_are_named_with_corner_and_cell(setup, monkeypatch):
     with pytest.raises(RuntimeError):
         ecsm.characterise(engine, kit, corner, cell)
     assert engine.stages == ["hot125 sg13g2_inv_2 round 1 of at most 5"]
+
+
+def test_static_bench_is_named_with_corner_and_cell(setup):
+    _, _, cell, bench = setup
+    engine = StageEngine()
+    with pytest.raises(RuntimeError):
+        ecsm.static_figures(engine, bench, arcs.arc_states(cell, cell.arcs[0]), cell)
+    assert engine.stages == ["hot125 sg13g2_inv_2 static bench"]
 
 
 # ------------------------------------------------------------------------------
