@@ -3,7 +3,7 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-19 at commit 58521f5 by `make lib`
+The figures below were made on 2026-12-19 at commit 2b4e724 by `make lib`
 (`isowave ecsm cells.txt -o build/lib`) and `signoff run signoff/isowave.toml`.
 The worst check-point error is the largest error of a delay or slew table against
 ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.
@@ -20,6 +20,21 @@ the kit's table for that cell, read from the sign-off's reference rows.
 | sg13g2_buf_8 | hot125 | 7x9 | none | 13.68 94.10 | +3.35% (+1.55 ps), slew rise | 67% | 5.9% |
 | sg13g2_inv_2 | hot150 | 9x13 | 42.4 57.6 | 2.62 3.92 6.84 12.79 15.37 23.90 | -3.26% (-15.94 ps), delay rise | 65% | no kit table |
 | sg13g2_buf_8 | hot150 | 7x9 | none | 13.68 94.10 | -3.23% (-14.01 ps), delay rise | 65% | no kit table |
+
+The input pin capacitance is the charge drawn from the ramping source during the input
+ramp, over the swing. The median over the written grid is given with its range, rise and
+fall apart, in fF.
+
+| cell | corner | pin | rise | fall |
+|---|---|---|---|---|
+| sg13g2_inv_2 | cold_m40 | A | 7.06 (5.22 to 7.13) | 6.96 (5.11 to 7.13) |
+| sg13g2_buf_8 | cold_m40 | A | 10.29 (8.19 to 10.31) | 10.28 (7.93 to 10.31) |
+| sg13g2_inv_2 | typ25 | A | 6.33 (4.89 to 6.72) | 6.05 (4.79 to 6.72) |
+| sg13g2_buf_8 | typ25 | A | 9.67 (7.35 to 9.69) | 9.66 (7.12 to 9.69) |
+| sg13g2_inv_2 | hot125 | A | 5.35 (4.59 to 6.33) | 5.17 (4.49 to 6.33) |
+| sg13g2_buf_8 | hot125 | A | 9.09 (6.65 to 9.11) | 9.03 (6.50 to 9.11) |
+| sg13g2_inv_2 | hot150 | A | 5.38 (4.60 to 6.34) | 5.21 (4.50 to 6.34) |
+| sg13g2_buf_8 | hot150 | A | 9.10 (6.68 to 9.12) | 9.06 (6.52 to 9.12) |
 
 ## 2. Sign-off
 
@@ -38,4 +53,4 @@ tables and the worst use of bound of the project's check-point benches are liste
 
 ## 3. CI time
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 9.6 minutes of wall time.
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 13.4 minutes of wall time.
