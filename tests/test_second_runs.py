@@ -14,6 +14,12 @@ from isowave.spice.run import Engine
 RAMP_CHARGE_TOLERANCE = 0.01
 
 
+def supplied(corner):
+    """Models, temperature and supplies of a plain deck at the corner."""
+    return (f".lib cornerMOSlv.lib {corner.model_section}\n.include sg13g2_stdcell.spice\n"
+            f".temp {corner.temp:g}\n.option reltol=1e-4\nvvdd vdd 0 {corner.vdd:g}\nvvss vss 0 0")
+
+
 def run_deck(kit, folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
@@ -52,12 +58,7 @@ def ramp_charges(setup, tmp_path_factory):
         _, t_max = bench.stop_time(slew, load, edge, drive[state])
         start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
         deck = f"""* pin charge during the input ramp
-.lib cornerMOSlv.lib {corner.model_section}
-.include sg13g2_stdcell.spice
-.temp {corner.temp:g}
-.option reltol=1e-4
-vvdd vdd 0 {corner.vdd:g}
-vvss vss 0 0
+{supplied(corner)}
 va a 0 pulse({start:g} {end:g} {RAMP_START:.6e} {full:.6e} {full:.6e} 1 2)
 xdut y a vdd vss sg13g2_inv_2
 cload y 0 {load:g}
@@ -111,11 +112,7 @@ def test_leakage_against_an_operating_point(setup, tmp_path, level):
 
     volts = corner.vdd if level else 0.0
     deck = f"""* leakage by op
-.lib cornerMOSlv.lib {corner.model_section}
-.include sg13g2_stdcell.spice
-.temp {corner.temp:g}
-vvdd vdd 0 {corner.vdd:g}
-vvss vss 0 0
+{supplied(corner)}
 va a 0 {volts:g}
 xdut y a vdd vss sg13g2_inv_2
 .control
@@ -148,12 +145,7 @@ def test_bump_against_a_measured_maximum(setup, tmp_path):
 
     full = bench.full_ramp(slew, "rise")
     deck = f"""* bump by max
-.lib cornerMOSlv.lib {corner.model_section}
-.include sg13g2_stdcell.spice
-.temp {corner.temp:g}
-.option reltol=1e-4
-vvdd vdd 0 {corner.vdd:g}
-vvss vss 0 0
+{supplied(corner)}
 va a 0 pulse(0 {corner.vdd:g} 10p {full:g} {full:g} 1 2)
 xdut y a vdd vss sg13g2_inv_2
 cload y 0 {load:g}
