@@ -240,7 +240,11 @@ and passes after the fix.
        name and renamed. A second run on a build folder in use exits with 2 at once, naming the
        holder's process id (an flock on build/.isowave.lock).
      - tests/test_interrupt.py::test_signal_ends_ngspice_and_keeps_outputs (SIGINT and SIGTERM),
-       test_second_run_on_a_busy_build_folder_is_refused and the lock cases
+       test_second_run_on_a_busy_build_folder_is_refused and the lock cases. The first CI run of
+       the fix failed the SIGINT case once, because the kernel handed the signal to a worker thread
+       while the main thread slept in a wait that no signal ends. The main thread now waits in
+       short polls, and test_signal_taken_by_a_worker_thread_stops_the_command sends the signal to
+       a worker thread (it took 21 s to stop with the old wait, against a 10 s limit).
    * - 5
      - ``-o`` under a regular file simulated for 86 s and then raised NotADirectoryError, ``-o``
        naming a file raised FileExistsError, ``--build`` under a file raised NotADirectoryError, and

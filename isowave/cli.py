@@ -8,7 +8,7 @@ import os
 import shlex
 import signal
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import __version__, ecsm, report
@@ -18,6 +18,7 @@ from .liberty.writer import LibertyWriter, library_name
 from .spice.run import Engine, Interrupted, RunError
 
 EXIT_SIGNALS = {signal.SIGINT: 130, signal.SIGTERM: 143}
+SIGNAL_POLL = 0.2               # seconds between looks for a signal
 
 
 def _common(parser):
@@ -171,6 +172,17 @@ def _on_signal(number, frame):
         raise Stopped(number)
 
 
+def gather(futures):
+    """Results in order. The wait is cut into short polls because a signal taken by a
+    worker thread runs its handler only when the main thread next wakes."""
+    pending = set(futures)
+    while pending:
+        done, pending = wait(pending, timeout=SIGNAL_POLL, return_when=FIRST_EXCEPTION)
+        for future in done:
+            future.result()
+    return [future.result() for future in futures]
+
+
 # ------------------------------------------------------------------------------
 # ecsm
 # ------------------------------------------------------------------------------
@@ -197,7 +209,7 @@ def run_ecsm(arguments):
         try:
             with ThreadPoolExecutor(max_workers=len(work)) as pool:
                 futures = [pool.submit(ecsm.characterise, engine, kit, corner, cell) for corner, cell in work]
-                results = [future.result() for future in futures]
+                results = gather(futures)
         finally:
             engine.finish()
         write_ecsm(arguments, kit, corners, names, results, output, build / "reports" / "ecsm")

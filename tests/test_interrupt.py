@@ -5,17 +5,20 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 import pytest
 
 from isowave import cli
+from isowave.spice.run import Interrupted
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS = REPOSITORY / "signoff" / "isowave.limits.toml"
 START_LIMIT = 600                # polls of 0.1 s for the first ngspice process
 END_LIMIT = 30                   # seconds for the command to end after the signal
+WORKER_LIMIT = 20                # seconds a stand-in worker waits for its stop
 
 
 def ngspice_children(pid):
@@ -98,6 +101,54 @@ def test_signal_ends_ngspice_and_keeps_outputs(tmp_path, number, code):
     for path, text in previous.items():
         assert path.read_text() == text
     assert not list(output.glob(".*"))
+
+
+class StoppableEngine:
+    """Engine stand-in whose stop is seen by the characterising thread."""
+
+    def __init__(self, *arguments, **options):
+        self.stopped = threading.Event()
+        self.stopping = False
+        self.simulated = self.cached = 0
+
+    def stop(self):
+        self.stopping = True
+        self.stopped.set()
+
+    def finish(self):
+        pass
+
+
+def test_signal_taken_by_a_worker_thread_stops_the_command(tmp_path, monkeypatch, capsys):
+    # The kernel may hand a process signal to any thread, and Python runs the
+    # handler in the main thread only, so the main thread must wake to see it.
+    started, workers = threading.Event(), []
+
+    def characterise(engine, kit, corner, cell):
+        workers.append(threading.get_ident())
+        started.set()
+        if not engine.stopped.wait(WORKER_LIMIT):
+            raise RuntimeError("the command never stopped its engine")
+        raise Interrupted()
+
+    def send():
+        started.wait(WORKER_LIMIT)
+        signal.pthread_kill(workers[0], signal.SIGINT)
+
+    monkeypatch.setattr(cli, "Engine", StoppableEngine)
+    monkeypatch.setattr(cli.ecsm, "characterise", characterise)
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sg13g2_inv_2\n")
+    sender = threading.Thread(target=send)
+    sender.start()
+    begun = time.monotonic()
+    result = cli.main(["ecsm", str(cells), "--corner", "hot125", "-o", str(tmp_path / "lib"),
+                       "--build", str(tmp_path / "build"), "--limits", str(LIMITS)])
+    waited = time.monotonic() - begun
+    sender.join()
+    assert result == 130
+    assert "stopped by SIGINT" in capsys.readouterr().err
+    assert waited < WORKER_LIMIT / 2
 
 
 # ------------------------------------------------------------------------------
