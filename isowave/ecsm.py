@@ -88,39 +88,41 @@ def static_figures(engine, bench, states, cell=None):
     """Drive current at vdd/2 for each state's final vector and, given a cell, its
     leakage per when state, from one static script.
 
-    The same script finds the supply current with the output open at each state's
-    start and end vectors, and keeps it in bench.static_supply for the internal energy.
+    Each input vector with the output open is one point, which gives the supply current
+    of the states that start or end there (kept in bench.static_supply for the internal
+    energy) and the leakage of the when states that hold there.
     """
-    vectors, open_vectors = {}, {}
+    driven, opened = {}, {}
     for state in states:
-        levels = state.end_levels()
-        vectors[vector_key(levels)] = levels
+        driven[vector_key(state.end_levels())] = state.end_levels()
         for levels in (state.start_levels(), state.end_levels()):
-            open_vectors[vector_key(levels)] = levels
-    keys, open_keys = list(vectors), list(open_vectors)
-    points = [bench.static_point(vectors[key], f"drive {key}", True) for key in keys]
-    points += [bench.static_point(open_vectors[key], f"supply {key}", False) for key in open_keys]
+            opened[vector_key(levels)] = levels
     rows = []
     for when in cell.leakage_whens if cell else ():
         for levels in arcmod.leakage_vectors(cell, when):
-            rows.append((when, levels))
-            points.append(bench.static_point(levels, f"leakage {when}", False))
+            rows.append((when, vector_key(levels)))
+            opened[vector_key(levels)] = levels
+    driven_keys, opened_keys = list(driven), list(opened)
+    points = [bench.static_point(driven[key], f"drive {key}", True) for key in driven_keys]
+    points += [bench.static_point(opened[key], f"open {key}", False) for key in opened_keys]
     records = engine.run(points, f"{bench.corner.name} {bench.cell.name} static bench")
 
     currents = {}
-    for key, record in zip(keys, records):
+    for key, record in zip(driven_keys, records):
         current = abs(record["iprobe"])
         if not current > 0:
             raise RunError(f"{bench.cell.name}: no drive current at {key}")
         currents[key] = current
     drive = {state: currents[vector_key(state.end_levels())] for state in states}
 
-    for key, record in zip(open_keys, records[len(keys):]):
-        bench.keep_static_supply(open_vectors[key], record)
+    open_records = dict(zip(opened_keys, records[len(driven_keys):]))
+    for state in states:
+        for levels in (state.start_levels(), state.end_levels()):
+            bench.keep_static_supply(levels, open_records[vector_key(levels)])
 
     power = {}
-    for (when, levels), record in zip(rows, records[len(keys) + len(open_keys):]):
-        power.setdefault(when, []).append(bench.static_power(record, levels))
+    for when, key in rows:
+        power.setdefault(when, []).append(bench.static_power(open_records[key], opened[key]))
     return drive, [(when, sum(values) / len(values)) for when, values in power.items()]
 
 

@@ -22,12 +22,17 @@ class MeasureError(Exception):
 # Crossings
 # ------------------------------------------------------------------------------
 
-def crossing(time, wave, level, direction):
-    """Last time the wave passes level in the given direction, linear between samples."""
+def _waveform(time, wave):
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.size < 2 or time.size != wave.size or not (np.all(np.isfinite(wave)) and np.all(np.isfinite(time))):
         raise MeasureError("waveform is empty, short or not finite")
+    return time, wave
+
+
+def crossing(time, wave, level, direction):
+    """Last time the wave passes level in the given direction, linear between samples."""
+    time, wave = _waveform(time, wave)
     if direction == "rise":
         before, after = wave[:-1] < level, wave[1:] >= level
     elif direction == "fall":
@@ -50,10 +55,7 @@ def integral(time, wave):
 
 def window_integral(time, wave, start, end):
     """Trapezoidal integral from start to end, the wave interpolated at both ends."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.size < 2 or time.size != wave.size or not (np.all(np.isfinite(wave)) and np.all(np.isfinite(time))):
-        raise MeasureError("waveform is empty, short or not finite")
+    time, wave = _waveform(time, wave)
     if not (end > start and time[0] <= start and end <= time[-1]):
         raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the run "
                            f"from {time[0]:.4g} s to {time[-1]:.4g} s")

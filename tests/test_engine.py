@@ -15,7 +15,8 @@ from isowave.benches import CellBench
 from isowave.kit import Kit
 from isowave.measure import MeasureError
 from isowave.spice import cache
-from isowave.spice.run import Engine, RunError, read_wrdata
+from isowave.spice.run import Engine, RunError
+from isowave.spice.script import read_wrdata
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 LIMITS = REPOSITORY / "signoff" / "isowave.limits.toml"

@@ -146,13 +146,11 @@ class Store:
         self.folder = Path(folder)
         self.enabled = enabled
         self.warn = warn or (lambda text: sys.stderr.write(text + "\n"))
-        self.refused = 0
 
     def _path(self, key):
         return self.folder / key[:2] / f"{key}.json"
 
     def _refuse(self, path, label, why):
-        self.refused += 1
         self.warn(f"cache: {path} ({label or 'no label'}) {why}; simulating it again")
         return None
 

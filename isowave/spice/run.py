@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ..measure import MeasureError
 from . import cache
-from .script import Point, control_deck, read_wrdata, template, wave_name  # noqa: F401
+from .script import control_deck, read_wrdata, wave_name
 
 POINTS_PER_SCRIPT = 48
 RERUN_STOP_FACTOR = 2.0
