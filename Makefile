@@ -9,9 +9,9 @@ JOBS   ?= $(shell nproc)
 # The machine's default PDK is another kit, so the kit is always named here.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup lib test views signoff clean
+.PHONY: all setup lib drive test views signoff clean
 
-all: lib
+all: lib drive
 
 setup: $(VENV)/installed
 
@@ -23,6 +23,14 @@ $(VENV)/installed: pyproject.toml
 
 lib: setup
 	$(BIN)/isowave ecsm cells.txt -o build/lib --jobs $(JOBS)
+
+# Drive macromodels of the single-input cells, after lib so the transistor runs are cached
+DRIVE_CELLS ?= sg13g2_inv_2 sg13g2_buf_8
+
+drive: setup
+	status=0; for cell in $(DRIVE_CELLS); do \
+	    $(BIN)/isowave drive $$cell --jobs $(JOBS) || status=1; \
+	done; exit $$status
 
 test: setup
 	$(BIN)/python -m pytest -q

@@ -32,13 +32,20 @@ and stands on the open-items list (signoff/pending) until then.
      - One pull-up and pull-down pair per pin cannot hold the side states of a21oi_1 and mux2_1.
      - serious
      - The macromodel is fitted per arc state. The NLDM flow already keys every run by arc state
-       (pin, side state, edge).
-     - drive issue (3) and the multi-input cells; open items brief:drive and brief:cell:*
+       (pin, side state, edge). The drive model of the single-input cells keeps one lag per input
+       edge, selected by the direction of the input against its lagged copy.
+     - Built for inv_2 and buf_8 (signoff/isowave.toml, benches drive_inv_2 and drive_buf_8 at
+       every corner). The a21oi_1 and mux2_1 cases wait for the multi-input drive, open item
+       brief:drive:multi_input.
    * - R3
      - A fixed switching time cannot follow the input slew.
      - serious
-     - The switch is driven by the input voltage through a fitted transfer and lag.
-     - drive issue (3); open item brief:drive
+     - Each inverting stage of the model is a static current table in its gate and node voltage
+       (one current sweep a gate level), so the output follows the input ramp through the measured
+       transfer. A fitted lag per input edge sits between the pin and the first gate.
+     - The drive benches at every check point of the slew axis, the last interval included
+       (drive_inv_2 and drive_buf_8 in signoff/isowave.toml); tests/test_drive.py::
+       test_subcircuit_current_is_bilinear for the table itself
    * - R4
      - The 150 C library either fails to build or claims 125 C.
      - serious
@@ -96,8 +103,13 @@ and stands on the open-items list (signoff/pending) until then.
    * - R13
      - A one-pole fit of the reflection reads C 10.8% high on inv_2.
      - serious
-     - 1 mV step, and the same network fitted to rho(t) and the ``.ac`` admittance.
-     - drive issue (3); open item brief:drive
+     - 1 mV step, and the same network fitted to rho(t) and the ``.ac`` admittance. A second,
+       longer time constant is fitted as an R2-C2 branch when one pole leaves a residual over 1%
+       of the step. On inv_2 at hot125 with the output high one pole reads 2.821 fF against the
+       2.957 fF of ``.ac`` at 100 MHz, and the two-branch fit agrees with the ``.ac`` fit within
+       0.9% (run: tests/test_tdr.py).
+     - tests/test_tdr.py (inv_2 at hot125, both states, against ``.ac`` and the DC slope);
+       spec rows inv_2_drive_network and buf_8_drive_network at every corner
    * - M1
      - Raw wrdata files would fill the build folder that the sign-off copies for every fault.
      - minor
@@ -157,9 +169,10 @@ could show it, where the part exists.
      - Holds for the plan. On inv_2 at hot125 the DC transfer crosses 80% to 20% of the swing
        between 524 mV and 568 mV of input, and at 610 mV of input the net pull-down current at
        vdd/2 is 6.9% of its full-drive value, so a weight that tracks the transfer is far too
-       strong there (run: ``ngspice -b tests/cases/review2_inv2_transfer.sp``). The static
-       sources must also be swept at intermediate input voltages.
-     - not built yet; open item review2:2:drive_partial_input
+       strong there (run: ``ngspice -b tests/cases/review2_inv2_transfer.sp``). Fixed. The static
+       current is swept at 31 gate levels of each stage, spaced evenly along the transfer's path,
+       and the model interpolates between them.
+     - tests/test_drive.py::test_subcircuit_current_is_bilinear and the drive benches
    * - 3
      - Cached results survive a change to the measurement code or thresholds.
      - serious

@@ -248,6 +248,77 @@ def write_ecsm(arguments, kit, corners, names, results, output, reports):
     sys.stdout.write(report.markdown(summary))
 
 
+# ------------------------------------------------------------------------------
+# drive
+# ------------------------------------------------------------------------------
+
+def run_drive(arguments):
+    from .drive import model as drivemodel
+    from .drive import subckt
+
+    if arguments.jobs < 1:
+        raise InputError("--jobs must be at least 1")
+    build = check_folder(arguments.build, "build folder")
+    kit = open_kit(arguments)
+    corners = select_corners(kit, arguments)
+    kit.ports(arguments.cell)
+    cells = {corner.name: kit.shipped(corner).cell(arguments.cell) for corner in corners}
+    for cell in cells.values():
+        drivemodel.single_input_states(cell)
+
+    def one(corner):
+        cell = cells[corner.name]
+        result, states, drive, _ = drivemodel.characterise(engine, kit, corner, cell)
+        text = subckt.subcircuit(result.model)
+        result.checks = drivemodel.check(engine, kit, corner, cell, text, states, drive,
+                                         stage=f"{corner.name} {cell.name}")
+        worst = result.worst
+        result.gates["check_points"] = (worst["ratio"], drivemodel.CHECK_BOUND, worst["ratio"] <= drivemodel.CHECK_BOUND)
+        return result
+
+    with BuildLock(build):
+        engine = Engine(kit, build, arguments.jobs, not arguments.no_cache, arguments.keep_waves, label="drive")
+        _engines.append(engine)
+        try:
+            with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+                results = gather([pool.submit(one, corner) for corner in corners])
+        finally:
+            engine.finish()
+        missed = write_drive(results, build)
+    sys.stdout.write(f"{engine.simulated} points simulated, {engine.cached} from the cache\n")
+    return 1 if missed else 0
+
+
+def write_drive(results, build):
+    from .drive import model as drivemodel
+    from .drive import subckt
+
+    summary, missed = [], []
+    for result in results:
+        name, corner = result.cell.name, result.corner.name
+        folder = build / "drive" / corner
+        reports = build / "reports" / "drive" / corner
+        described = drivemodel.describe(result)
+        report.write_csv(reports / f"{name}.csv", report.format_rows(result.checks, name, corner),
+                         report.CHECK_COLUMNS)
+        report.histogram(reports / f"{name}.png", result, "model - transistor (%)")
+        write_atomic(reports / f"{name}.json", json.dumps(described, indent=1) + "\n")
+        rows = drivemodel.summary(result)
+        summary += rows
+        if result.passed:
+            subckt.write(result.model, folder, described)
+        else:
+            for gate, (worst, limit, passed) in result.gates.items():
+                if not passed:
+                    missed.append(f"{name} at {corner}: {gate} worst {worst:.4g} against {limit:.4g}")
+            for suffix in (".sp", ".json"):
+                (folder / f"{name}{suffix}").unlink(missing_ok=True)
+    for line in missed:
+        sys.stderr.write(f"left out: {line}\n")
+    sys.stdout.write(report.markdown(summary))
+    return missed
+
+
 def not_built(arguments):
     sys.stderr.write(f"isowave {arguments.command}: not built yet\n")
     return 2
@@ -255,7 +326,7 @@ def not_built(arguments):
 
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
-    handlers = {"ecsm": run_ecsm, "drive": not_built, "net": not_built, "correlate": not_built}
+    handlers = {"ecsm": run_ecsm, "drive": run_drive, "net": not_built, "correlate": not_built}
     previous = {number: signal.signal(number, _on_signal) for number in EXIT_SIGNALS}
     try:
         return handlers[arguments.command](arguments)

@@ -87,7 +87,7 @@ def markdown(rows):
     return "\n".join(lines) + "\n"
 
 
-def histogram_figure(result):
+def histogram_figure(result, xlabel="table - ngspice (%)"):
     """Check-point errors of one cell and corner, one panel per arc and edge."""
     import matplotlib
     matplotlib.use("Agg")
@@ -100,16 +100,16 @@ def histogram_figure(result):
     for axis, (label, values) in zip(axes[0], sorted(groups.items())):
         axis.hist(values, bins=30)
         axis.set_title(f"{result.cell.name} {result.corner.name}\n{label}", fontsize=9)
-        axis.set_xlabel("table - ngspice (%)")
+        axis.set_xlabel(xlabel)
         axis.set_ylabel("check points")
     figure.tight_layout()
     return figure
 
 
-def histogram(path, result):
+def histogram(path, result, xlabel="table - ngspice (%)"):
     import matplotlib.pyplot as plt
 
-    figure = histogram_figure(result)
+    figure = histogram_figure(result, xlabel)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.part")
     figure.savefig(temporary, dpi=100, format="png")

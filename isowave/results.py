@@ -31,7 +31,36 @@ def kit_medians(folder, corner):
     return {cell: 100 * statistics.median(values) for cell, values in errors.items()}
 
 
-def render(summary, report, models, ci_seconds, ci_command, note=""):
+def drive_lines(drive):
+    """Table of the drive macromodels from their report records."""
+    lines = [
+        "",
+        "## 2. Drive macromodels",
+        "",
+        "The drive figures were made by `make drive` (`isowave drive CELL`, every corner) in the same",
+        "run. R and C are the reflectometry values at the quiet output with the input low and high,",
+        "C2 the second branch where one pole did not fit. The lags are the fitted switching time of",
+        "the first gate for a rising and a falling input, and the scale is the fitted factor on the",
+        "output capacitance. The worst check error is the model against the transistor netlist at",
+        "every check point of the shipped grid, delay and slew, as a share of 5% or 2 ps.",
+        "",
+        "| cell | corner | R low / high (ohm) | C low / high (fF) | C2 low / high (fF) | lag rise / fall (ps) | scale | worst DC fit | worst check error | use of bound |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for record in drive:
+        resistance, capacitance = record["resistance_ohm"], record["capacitance_ff"]
+        branch, lag, gates = record["branch_capacitance_ff"], record["lag_ps"], record["gates"]
+        worst = record["worst"]
+        lines.append("| {} | {} | {:.0f} / {:.0f} | {:.2f} / {:.2f} | {:.2f} / {:.2f} | {:.3g} / {:.3g} | {:.3f} | {:.2f}% | {} | {} |".format(
+            record["cell"], record["corner"], resistance["0"], resistance["1"], capacitance["0"],
+            capacitance["1"], branch["0"], branch["1"], lag["rise"], lag["fall"], record["capacitance_scale"],
+            100 * gates["dc_held_out"]["worst"],
+            f"{worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps), {worst['figure']} {worst['state']}",
+            f"{100 * gates['check_points']['worst']:.0f}%"))
+    return lines
+
+
+def render(summary, report, models, ci_seconds, ci_command, note="", drive=()):
     commit = _git("rev-parse", "--short", "HEAD")
     dirty = " with uncommitted changes" if _git("status", "--porcelain", "--untracked-files=no") else ""
     today = date.today().isoformat()
@@ -83,9 +112,11 @@ def render(summary, report, models, ci_seconds, ci_command, note=""):
                 record["cell"], record["corner"], pin,
                 *(f"{1e15 * edges[edge][0]:.2f} ({1e15 * edges[edge][1]:.2f} to {1e15 * edges[edge][2]:.2f})"
                   for edge in ("rise", "fall"))))
+    if drive:
+        lines += drive_lines(drive)
     lines += [
         "",
-        "## 2. Sign-off",
+        f"## {3 if drive else 2}. Sign-off",
         "",
         f"The sign-off's verdict was {report.get('verdict', 'missing')}. Its corner medians against the kit's",
         "tables and the worst use of bound of the project's check-point benches are listed below.",
@@ -97,7 +128,7 @@ def render(summary, report, models, ci_seconds, ci_command, note=""):
         lines.append(f"| {key} | {figures[key]:.3f} |")
     lines += [
         "",
-        "## 3. CI time",
+        f"## {4 if drive else 3}. CI time",
         "",
         f"`{ci_command}` on a clean clone with an empty HOME took {ci_seconds / 60:.1f} minutes of wall time."
         if ci_seconds else "CI was not timed in this run.",
@@ -134,9 +165,13 @@ def main(argv=None):
             sys.stderr.write(f"results: {path} not found\n")
             return 1
         summary += json.loads(path.read_text())
+    drive = []
+    for corner in [entry["name"] for entry in limits.get("corner", [])]:
+        for path in sorted((build / "reports" / "drive" / corner).glob("*.json")):
+            drive.append(json.loads(path.read_text()))
     try:
         text = render(summary, report, build / "signoff" / "isowave" / "models",
-                      arguments.ci_seconds, arguments.ci_command, arguments.note)
+                      arguments.ci_seconds, arguments.ci_command, arguments.note, drive)
     except (FileNotFoundError, KeyError) as error:
         sys.stderr.write(f"results: {error}\n")
         return 1

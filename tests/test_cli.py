@@ -176,7 +176,6 @@ def test_error_line_names_the_command(capsys, folders):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("arguments", [
-    ["drive", "sg13g2_buf_8"],
     ["net", "top.spef", "--check"],
     ["net", "top.spef", "--reduce", "pi"],
     ["correlate", "sg13g2_buf_8", "top.spef"],
@@ -194,5 +193,16 @@ def test_version(capsys):
 
 
 def test_not_built_message(capsys, folders):
-    cli.main(["drive", "sg13g2_buf_8"])
-    assert capsys.readouterr().err == "isowave drive: not built yet\n"
+    cli.main(["correlate", "sg13g2_buf_8", "top.spef"])
+    assert capsys.readouterr().err == "isowave correlate: not built yet\n"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["drive", "sg13g2_nocell_1"], "unknown cell"),
+    (["drive", "sg13g2_nand3_1"], "single-input cells"),
+    (["drive", "sg13g2_buf_8", "--corner", "hot99"], "unknown corner"),
+    (["drive", "sg13g2_buf_8", "--kit", "nokit"], "unknown kit"),
+])
+def test_drive_refuses_bad_input(capsys, folders, arguments, message):
+    result = cli.main(arguments + ["--build", str(folders[1] / "build"), "--limits", str(LIMITS)])
+    refused(capsys, folders, result, message)

@@ -1,0 +1,203 @@
+# ------------------------------------------------------------------------------
+# test_tdr.py  Reflectometry of the quiet output, hand checks and fits
+# ------------------------------------------------------------------------------
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from isowave.benches import CellBench
+from isowave.drive import tdr
+from isowave.spice.run import Engine, RunError
+
+RISE = 5e-15
+WINDOW = 6e-12
+
+
+def stand_in(body):
+    return f".subckt sg13g2_inv_2 Y A VDD VSS\n{body}\n.ends"
+
+
+def synthetic(R, C, R2=None, C2=None, window=WINDOW):
+    time = tdr.sample_times(window, RISE)
+    return time, tdr.ramp_response(time, RISE, R, C, R2, C2)
+
+
+# ------------------------------------------------------------------------------
+# Hand values
+# ------------------------------------------------------------------------------
+
+def test_rho_and_resistance_by_hand():
+    assert tdr.rho(1.0006, 1.0010, 1e-3) == pytest.approx(-0.4)
+    assert tdr.rho_of(150.0) == pytest.approx(0.5)
+    assert tdr.rho_of(25.0) == pytest.approx(-1 / 3)
+    assert tdr.resistance(0.5) == pytest.approx(150.0)
+    assert tdr.resistance(-1 / 3) == pytest.approx(25.0)
+    with pytest.raises(RunError):
+        tdr.resistance(1.0)
+
+
+@pytest.mark.ngspice
+def test_plain_resistor_reflects_by_hand(setup, tmp_path):
+    kit, corner, cell, _ = setup
+    bench = CellBench(kit, corner, cell, models=stand_in("rdut Y VSS 200"))
+    engine = Engine(kit, build=tmp_path, jobs=1)
+    times = tdr.schedule(1e-13, 1e-13)
+    record = engine.run([tdr.reflection_point(bench, {"A": 1}, 0.0, times)])[0]
+
+    # The delayed ramp corner falls between time points and is smeared over a step
+    after = tdr.sample_times(times["window"], times["rise"]) > 2 * times["rise"]
+    assert record["v_incident"] == pytest.approx(1e-3, rel=1e-6)
+    assert np.max(np.abs(np.array(record["rho"])[after] - 0.6)) < 1e-4
+
+
+@pytest.mark.ngspice
+def test_resistor_and_capacitors_by_hand(setup, tmp_path):
+    kit, corner, cell, _ = setup
+    body = "rdut Y VSS 2k\ncdut Y VSS 5f\ncmiller A Y 1f"
+    bench = CellBench(kit, corner, cell, models=stand_in(body))
+    result = tdr.reflectometry(Engine(kit, build=tmp_path, jobs=1), bench, {"A": 1})
+
+    # The input source grounds the Miller capacitor for the output
+    assert result["poles"] == 1
+    assert result["R"] == pytest.approx(2000, rel=2e-3)
+    assert result["C"] == pytest.approx(6e-15, rel=5e-3)
+    assert result["miller"]["A"] == pytest.approx(1e-15, rel=1e-3)
+    assert result["passed"]
+
+
+# ------------------------------------------------------------------------------
+# Fits of synthetic traces
+# ------------------------------------------------------------------------------
+
+def test_one_pole_is_recovered():
+    time, values = synthetic(1500.0, 3e-15)
+    fit = tdr.fit_reflection(time, values, RISE)
+    assert fit["poles"] == 1 and fit["R2"] is None and fit["C2"] is None
+    assert fit["R"] == pytest.approx(1500.0, rel=1e-6)
+    assert fit["C"] == pytest.approx(3e-15, rel=1e-6)
+    assert fit["worst_residual"] < 1e-6
+
+
+def test_two_poles_need_the_second_branch():
+    time, values = synthetic(1500.0, 2e-15, 2000.0, 1e-15, window=30e-12)
+    fit = tdr.fit_reflection(time, values, RISE)
+    assert fit["poles"] == 2
+    assert fit["R"] == pytest.approx(1500.0, rel=1e-3)
+    assert fit["C"] == pytest.approx(2e-15, rel=1e-2)
+    assert fit["R2"] == pytest.approx(2000.0, rel=1e-2)
+    assert fit["C2"] == pytest.approx(1e-15, rel=1e-2)
+
+
+@pytest.mark.parametrize("height, poles", [(0.0098, 1), (-0.0098, 1), (0.0102, 2), (-0.0102, 2)])
+def test_second_pole_rule_at_one_percent(height, poles):
+    time, values = synthetic(1500.0, 3e-15)
+    step = 1 + tdr.rho_of(1500.0)
+    values[len(values) // 2] += height * step
+    assert tdr.fit_reflection(time, values, RISE)["poles"] == poles
+
+
+@pytest.mark.parametrize("first, second", [(0.005, 0.0102), (0.0102, 0.005)])
+def test_worst_residual_is_the_larger_misfit(first, second):
+    time, values = synthetic(1500.0, 3e-15)
+    step = 1 + tdr.rho_of(1500.0)
+    values[len(values) // 3] += first * step
+    values[2 * len(values) // 3] -= second * step
+    assert tdr.fit_reflection(time, values, RISE)["poles"] == 2
+
+
+def test_trace_without_plateau_raises():
+    time, values = synthetic(1500.0, 3e-15, window=0.2e-12)
+    with pytest.raises(RunError, match="plateau"):
+        tdr.fit_reflection(time, values, RISE)
+
+
+def test_garbled_traces_raise():
+    time, values = synthetic(1500.0, 3e-15)
+    values[5] = np.nan
+    with pytest.raises(RunError, match="not finite"):
+        tdr.fit_reflection(time, values, RISE)
+    with pytest.raises(RunError, match="samples"):
+        tdr.fit_reflection(time[:10], values[:10], RISE)
+    with pytest.raises(RunError):
+        tdr.fit_reflection(time, values[:-1], RISE)
+
+
+@pytest.mark.parametrize("network, poles", [((800.0, 3e-15, None, None), 1), ((800.0, 2e-15, 300.0, 1e-15), 2)])
+def test_admittance_fit_is_recovered(network, poles):
+    frequency = np.geomspace(1e10, 3e13, 40)
+    fit = tdr.fit_admittance(frequency, tdr.admittance(frequency, *network), poles)
+    assert fit["poles"] == poles
+    found = (fit["R"], fit["C"], fit["R2"], fit["C2"])
+    for value, expected in zip(found, network):
+        assert value == pytest.approx(expected, rel=1e-4) if expected else value is None
+
+
+# ------------------------------------------------------------------------------
+# Second simulation (R13)
+# ------------------------------------------------------------------------------
+
+def dc_slope(kit, corner, folder, level):
+    """dV/dI of the output at its quiescent point, from a plain current sweep."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(f"""* output slope by a current sweep
+.lib cornerMOSlv.lib {corner.model_section}
+.include sg13g2_stdcell.spice
+.temp {corner.temp:g}
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+vvdd vdd 0 {corner.vdd:g}
+vvss vss 0 0
+va a 0 {corner.vdd if level else 0.0:g}
+xdut y a vdd vss sg13g2_inv_2
+iout 0 y dc 0
+.control
+set num_threads=1
+set wr_singlescale
+dc iout -2u 2u 0.5u
+wrdata slope.dat v(y)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+                            capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stdout[-2000:]
+    data = np.loadtxt(folder / "slope.dat")
+    assert data.shape == (9, 2)
+    return np.polyfit(data[:, 0], data[:, 1], 1)[0]
+
+
+@pytest.fixture(scope="module")
+def inverter(setup, tmp_path_factory):
+    kit, corner, cell, bench = setup
+    folder = tmp_path_factory.mktemp("tdr")
+    engine = Engine(kit, build=folder / "engine", jobs=1)
+    return {level: (tdr.reflectometry(engine, bench, {"A": level}), dc_slope(kit, corner, folder / f"dc{level}", level))
+            for level in (0, 1)}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("level", [0, 1])
+def test_inverter_reflection_against_ac_and_dc(inverter, level):
+    result, slope = inverter[level]
+    assert result["passed"]
+    assert result["R"] == pytest.approx(result["ac_R"], rel=0.02)
+    assert result["C_total"] == pytest.approx(result["ac_C_total"], rel=0.02)
+    assert result["R"] == pytest.approx(slope, rel=0.02)
+    assert 1e-15 < result["C_total"] < 10e-15
+
+
+@pytest.mark.ngspice
+def test_inverter_states_differ(inverter):
+    # The states differ by far more than the tolerance, so a swapped state fails
+    high, low = inverter[0][0], inverter[1][0]
+    assert high["bias"] > low["bias"]
+    assert abs(high["R"] - low["R"]) > 0.1 * low["R"]
+    assert high["R"] != pytest.approx(inverter[1][1], rel=0.02)
+    assert low["R"] != pytest.approx(inverter[0][1], rel=0.02)
+
+
+@pytest.mark.ngspice
+def test_one_pole_misses_the_high_output(inverter):
+    assert inverter[0][0]["poles"] == 2

@@ -12,7 +12,8 @@ characterises the cells of `cells.txt` at every corner:
 
     make
 
-The second installs the same packages and runs the tests:
+`make` also builds the drive macromodels of sg13g2_inv_2 and sg13g2_buf_8 at every corner (`make
+drive` alone). The second command installs the same packages and runs the tests:
 
     make test
 
@@ -21,11 +22,11 @@ The second installs the same packages and runs the tests:
 `make JOBS=2` holds it to two. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The
 machine's default PDK is another kit, so isowave always runs ngspice with `PDK=ihp-sg13g2`.
 
-The command itself is `isowave`, with four subcommands. Only `ecsm` is built so far. `drive`, `net`
-and `correlate` exit with code 2 and the line "not built yet". `isowave --version` prints the
-version.
+The command itself is `isowave`, with four subcommands. `ecsm` and `drive` are built. `net` and
+`correlate` exit with code 2 and the line "not built yet". `isowave --version` prints the version.
 
     isowave ecsm cells.txt --corner hot125 -o lib/
+    isowave drive sg13g2_buf_8 --corner hot125
 
 The options of `ecsm` are listed below. All but `-o` are shared by every subcommand.
 
@@ -58,6 +59,14 @@ means a failed ngspice run, with its deck named. SIGINT and SIGTERM end the ngsp
 isowave started and exit with 130 and 143. The libraries and reports are written under a temporary
 name and renamed, so an interrupted run leaves the earlier files whole.
 
+`isowave drive CELL` writes an ngspice subcircuit of the cell's output stage for each corner to
+`build/drive/CORNER/CELL.sp`, with every fitted value and its bench in `CELL.json`, and its check
+report to `build/reports/drive/CORNER/` (a CSV of every check point, a histogram and a JSON of the
+figures). The method is described in doc/method.md, section 6. Drive handles single-input cells so
+far. A model that misses one of its gates is not written, the command names it on stderr with its
+worst figure, and it exits with 1. `python3 -m isowave.drive.subckt CELL.json` writes CELL.sp again
+from its values.
+
 A cached result is used only when its stored digest and fields check out. Any other record is
 simulated again, with one line on stderr naming its file.
 
@@ -83,7 +92,8 @@ part of this repository. Only a run whose last line reads SIGNOFF PASS is signed
     PATH=$PWD/.venv/bin:$PATH signoff run signoff/isowave.toml
 
 The configuration is signoff/isowave.toml. It includes the locked limits, names each corner's
-written library, and adds the project's own check-point benches. Parts of the plan that are not
+written library, and adds the project's own check-point benches for the Liberty tables and for the
+drive macromodels, and the planted fault of the buf_8 drive model. Parts of the plan that are not
 built yet stand in signoff/pending, one row each. CI prints that list and fails if a row there
 names an accuracy gate.
 

@@ -86,3 +86,40 @@ derate of the shipped library of that corner, with the corner's own name, voltag
 Each cell has one template for delay and one for power on its written grid, with cell_rise,
 cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc, rise and
 fall pin capacitance, leakage per state and cell_leakage_power (the mean of the states).
+
+## 6. Drive macromodels
+
+`isowave drive CELL` turns the kit netlist of a single-input cell into an ngspice subcircuit with
+the same ports, after the macromodel method of the reference report "THRIS macromodels of the LVDS
+driver LVDSOUTR1 and receiver LVDSINRI" (sections 5 to 7). The kit netlist is walked back from the
+output to the related pin, so sg13g2_inv_2 has one inverting stage (A to Y) and sg13g2_buf_8 two
+(A to net1, net1 to X). Each stage becomes a static current source, bilinear in its gate voltage and
+its node voltage, with the node's capacitances beside it.
+
+The benches below make the model. All run in the corner's own control scripts.
+
+| value | bench | use |
+|---|---|---|
+| gate levels | `.dc` of the related pin in 0.2 mV steps, the stage's gate and node probed | 31 levels, even along the path of (gate, node) in units of vdd, so they crowd where the stage switches |
+| static current | `.dc` of a current source into the node at each level, 3000 steps between the currents where the node passes each rail by 10% of vdd | one piecewise-linear curve a level, breakpoints placed by least squares in lmfit, every other sweep point held out |
+| output R, C, C2 | reflectometry: 50 ohm source, lossless 50 ohm line, 1 mV incident step at the quiet output, input at each rail | R from rho at the plateau, C from a one-pole fit of rho(t), with an R2-C2 branch when one pole leaves over 1% of the step |
+| the same, second fit | `.ac` admittance of the output over the band that the reflection covers | R and total C must agree with the reflection within 2% |
+| quiescent R | slope of the static curve at zero current | must agree with the reflection's R within 2% |
+| internal node C | `.ac` of the internal node through the injection source, input at each rail | mean of the two |
+| Miller C | `.ac` with the stage's gate driven and its node held at its rail | gate-to-node capacitor of each stage |
+| input capacitance | the NLDM transient bench, median pin charge over the grid, less the first stage's Miller part | capacitor from the pin to VSS |
+
+The pin drives the first gate through a lag, a 1 fF node charged by a conductance that takes one
+value while the input rises and another while it falls. The lags and two capacitance factors (the
+output network and the internal nodes) are fitted by least squares in lmfit to the delay and slew
+of the transistor netlist at 24 grid points of the two arc states (slews 1, 4 and 7 of the shipped
+grid, loads 1, 2, 4 and 7). These are the NLDM transients, shared with `isowave ecsm` through the
+cache. The factors are bounded to 0.5 to 1.5. They are needed because the small-signal capacitance at
+a rail overstates the charge that the node takes in transit (inv_2 at hot125 fits 0.87).
+
+The model is checked against the transistor netlist at every check point of the shipped grid
+(section 3), delay and slew, for both arc states. It passes when the worst error is within 5% or
+2 ps, the worst held-out error of every static curve is within 1% of the largest current of its
+sweep, and the reflection agrees with `.ac` and the DC slope within 2%. A model that misses is not
+written. The sign-off repeats the check-point comparison against fresh transistor runs, and its
+planted fault writes buf_8's output capacitance 1000 times too large.
