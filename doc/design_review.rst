@@ -170,7 +170,7 @@ could show it, where the part exists.
        between 524 mV and 568 mV of input, and at 610 mV of input the net pull-down current at
        vdd/2 is 6.9% of its full-drive value, so a weight that tracks the transfer is far too
        strong there (run: ``ngspice -b tests/cases/review2_inv2_transfer.sp``). Fixed. The static
-       current is swept at 31 gate levels of each stage, spaced evenly along the transfer's path,
+       current is swept at 21 gate levels of each stage, spaced evenly along the transfer's path,
        and the model interpolates between them.
      - tests/test_drive.py::test_subcircuit_current_is_bilinear and the drive benches
    * - 3

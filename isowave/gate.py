@@ -36,26 +36,50 @@ def check_cell(engine, kit, corner, library, cell_name, models):
     return check_rows(bench, arc_states, tables, measured, grid, 0)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m isowave.gate")
+# ------------------------------------------------------------------------------
+# Sign-off bench plumbing, shared with the drive check
+# ------------------------------------------------------------------------------
+
+def bench_parser(program):
+    parser = argparse.ArgumentParser(prog=program)
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--lib", required=True, help="written Liberty; {corner} is replaced")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--build", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--limits", default=str(LIMITS_FILE))
+    return parser
+
+
+def bench_context(arguments):
+    """Kit, corner, the sign-off's transistor models and the work folder of one bench run."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise InputError(f"{name} is not set; this runs as a sign-off bench")
+    if not arguments.corner or not arguments.build:
+        raise InputError("no corner or work folder")
+    kit = Kit(read_limits(arguments.limits).get("kit"))
+    corner = kit.corner(arguments.corner, arguments.limits)
+    models = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
+    return kit, corner, models, Path(arguments.build) / "isowave"
+
+
+def print_worst(rows, checked):
+    worst = max(rows, key=lambda row: row["ratio"])
+    print(f"checked_points = {checked}")
+    print(f"worst_use_of_bound_pct = {100 * worst['ratio']:.3f}")
+    for name in FIGURES:
+        mine = [row for row in rows if row["figure"] == name]
+        print(f"worst_{name}_error_pct = {max(abs(row['error_pct']) for row in mine):.3f}")
+        print(f"worst_{name}_error_ps = {1e12 * max(abs(row['error']) for row in mine):.3f}")
+
+
+def main(argv=None):
+    parser = bench_parser("python3 -m isowave.gate")
+    parser.add_argument("--lib", required=True, help="written Liberty; {corner} is replaced")
     arguments = parser.parse_args(argv)
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.environ.get(name):
-                raise InputError(f"{name} is not set; this runs as a sign-off bench")
-        if not arguments.corner or not arguments.build:
-            raise InputError("no corner or work folder")
-        kit = Kit(read_limits(arguments.limits).get("kit"))
-        corner = kit.corner(arguments.corner, arguments.limits)
+        kit, corner, models, build = bench_context(arguments)
         library = LibertyFile(arguments.lib.format(corner=corner.name))
-        models = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
-        build = Path(arguments.build) / "isowave"
         engine = Engine(kit, build, arguments.jobs, use_cache=False, label="gate")
         rows = check_cell(engine, kit, corner, library, arguments.cell, models)
         engine.finish()
@@ -71,13 +95,7 @@ def main(argv=None):
 
     report.write_csv(build / f"{arguments.cell}.csv",
                      report.format_rows(rows, arguments.cell, corner.name), report.CHECK_COLUMNS)
-    worst = max(rows, key=lambda row: row["ratio"])
-    print(f"checked_points = {len(rows)}")
-    print(f"worst_use_of_bound_pct = {100 * worst['ratio']:.3f}")
-    for name in FIGURES:
-        mine = [row for row in rows if row["figure"] == name]
-        print(f"worst_{name}_error_pct = {max(abs(row['error_pct']) for row in mine):.3f}")
-        print(f"worst_{name}_error_ps = {1e12 * max(abs(row['error']) for row in mine):.3f}")
+    print_worst(rows, len(rows))
     return 0
 
 

@@ -471,12 +471,13 @@ class Figures:
         return record["slew"]
 
 
-def test_fit_points_span_the_grid_corners(setup):
+def test_fit_points_are_grid_points_only(setup):
     _, _, cell, _ = setup
     points = switch.fit_points(cell)
     assert len(points) == len(switch.FIT_SLEWS) * len(switch.FIT_LOADS)
     assert (cell.slews[0], cell.loads[0]) in points
-    assert (cell.slews[-1], cell.loads[-1]) in points
+    assert (cell.slews[-1], cell.loads[switch.FIT_LOADS[-1]]) in points
+    assert all(slew in cell.slews and load in cell.loads for slew, load in points)
 
 
 @pytest.mark.parametrize("measured, modelled, shares", [

@@ -74,3 +74,29 @@ def test_page_with_a_cell_missing_from_the_reference_fails(tmp_path):
     write_reference(tmp_path, [("sg13g2_buf_8", 110, 100)])
     with pytest.raises(KeyError):
         results.render(summary(), {"figures": {}}, tmp_path, None, "ci")
+
+
+def drive_record():
+    return {
+        "cell": "sg13g2_buf_8", "corner": "hot125",
+        "resistance_ohm": {"0": 186.1, "1": 308.6}, "capacitance_ff": {"0": 7.29, "1": 7.98},
+        "branch_capacitance_ff": {"0": 0.0, "1": 0.0}, "lag_ps": {"rise": 1.42, "fall": 3.03},
+        "capacitance_scale": 0.786,
+        "gates": {"dc_held_out": {"worst": 0.0052}, "check_points": {"worst": 0.79}},
+        "worst": {"error_pct": -5.93, "error_ps": -1.58, "figure": "slew", "state": "A:rise>X:rise:-"},
+    }
+
+
+def test_page_gives_drive_figures(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    text = results.render(summary(), {"figures": {}}, tmp_path, None, "ci", drive=[drive_record()])
+    assert "## 2. Drive macromodels" in text and "## 3. Sign-off" in text and "## 4. CI time" in text
+    assert "| sg13g2_buf_8 | hot125 | 186 / 309 | 7.29 / 7.98 | 0.00 / 0.00 | 1.42 / 3.03 | 0.786 | 0.52% |" in text
+    assert "-5.93% (-1.58 ps), slew A:rise>X:rise:- | 79% |" in text
+
+
+def test_page_with_a_garbled_drive_record_fails(tmp_path):
+    record = drive_record()
+    del record["gates"]["check_points"]
+    with pytest.raises(KeyError):
+        results.render(summary(kit_table=False), {"figures": {}}, tmp_path, None, "ci", drive=[record])

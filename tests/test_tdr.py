@@ -201,3 +201,33 @@ def test_inverter_states_differ(inverter):
 @pytest.mark.ngspice
 def test_one_pole_misses_the_high_output(inverter):
     assert inverter[0][0]["poles"] == 2
+
+
+# ------------------------------------------------------------------------------
+# Charge of the reflection
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("network, total", [
+    ((1500.0, 3e-15), 3e-15),
+    ((200.0, 7e-15, 3000.0, 3e-15), 10e-15),
+])
+def test_charge_gives_the_total_capacitance(network, total):
+    time, values = synthetic(*network, window=400e-12)
+    rho_inf = tdr.rho_of(network[0])
+    assert tdr.charge_capacitance(time, values, RISE, network[0], rho_inf) == pytest.approx(total, rel=2e-3)
+
+
+def test_faint_slow_branch_is_fitted_by_its_charge():
+    # 3 fF through 3 kOhm beside 7 fF leaves one pole within 1% of the rho step
+    time, values = synthetic(200.0, 7e-15, 3000.0, 3e-15, window=400e-12)
+    fitted = tdr.fit_reflection(time, values, RISE)
+    assert fitted["poles"] == 2
+    assert fitted["C"] + fitted["C2"] == pytest.approx(10e-15, rel=5e-3)
+
+
+def test_charge_of_a_garbled_trace_raises():
+    time, values = synthetic(1500.0, 3e-15)
+    with pytest.raises(RunError):
+        tdr.charge_capacitance(time, np.ones_like(values) * 5, RISE, 1500.0, tdr.rho_of(1500.0))
+    with pytest.raises(RunError):
+        tdr.charge_capacitance(time[:5], values[:5], RISE, 1500.0, tdr.rho_of(1500.0))

@@ -16,7 +16,7 @@ from ..spice.script import Point, template
 from . import pwl
 
 TRANSFER_STEP = 0.2e-3           # volts of input a step
-LEVEL_SPACING = 1.0 / 16         # arc length of the transfer between levels, in vdd
+LEVEL_SPACING = 0.1               # arc length of the transfer between levels, in vdd
 CURRENT_REACH = 3.0              # sweep span, in saturation currents
 RAIL_MARGIN = 0.1                # of vdd past each rail
 COARSE_POINTS = 400
@@ -253,16 +253,20 @@ def _window(record, vdd):
     return voltage, injected, inside
 
 
+def _bench_window(bench, volts, record):
+    try:
+        return _window(record, bench.vdd)
+    except RunError as error:
+        raise RunError(f"{bench.cell.name} at {bench.corner.name}, {bench.related_pin}={volts:.4g} V: "
+                       f"{error}") from None
+
+
 def iv_curves(engine, bench, inputs, reach, stage=""):
     """Fine current sweeps at each input voltage, spanning the output window."""
     coarse = [bench.iv_point(volts, -reach, reach, COARSE_POINTS) for volts in inputs]
     spans = []
     for volts, record in zip(inputs, engine.run(coarse, f"{stage} coarse".strip())):
-        try:
-            voltage, injected, inside = _window(record, bench.vdd)
-        except RunError as error:
-            raise RunError(f"{bench.cell.name} at {bench.corner.name}, {bench.related_pin}={volts:.4g} V: "
-                           f"{error}") from None
+        voltage, injected, inside = _bench_window(bench, volts, record)
         rows = np.nonzero(inside)[0]
         first, last = max(rows[0] - 1, 0), min(rows[-1] + 1, injected.size - 1)
         spans.append((injected[first], injected[last]))
@@ -270,11 +274,7 @@ def iv_curves(engine, bench, inputs, reach, stage=""):
     fine = [bench.iv_point(volts, start, stop, FINE_POINTS) for volts, (start, stop) in zip(inputs, spans)]
     curves = []
     for volts, record in zip(inputs, engine.run(fine, f"{stage} sweeps".strip())):
-        try:
-            voltage, injected, inside = _window(record, bench.vdd)
-        except RunError as error:
-            raise RunError(f"{bench.cell.name} at {bench.corner.name}, {bench.related_pin}={volts:.4g} V: "
-                           f"{error}") from None
+        voltage, injected, inside = _bench_window(bench, volts, record)
         gate = float(np.median(record["gate"]))
         curves.append(Curve(Level(volts, gate), voltage[inside], -injected[inside]))
     return curves

@@ -58,9 +58,17 @@ class DriveModel:
     benches: dict = field(default_factory=dict)    # value name -> bench it came from
 
     @property
+    def folds_branch(self):
+        """A buffer's slow branch is the last Miller capacitance seen through the stage before
+        it, which the model holds already, so only its capacitance is kept, at the output."""
+        return len(self.stages) > 1
+
+    @property
     def output_capacitance(self):
         """Ground part of the output capacitance in the subcircuit."""
-        return self.capacitance_scale * max(0.0, self.network.capacitance - self.stages[-1].miller)
+        network = self.network
+        total = network.capacitance + ((network.branch_capacitance or 0.0) if self.folds_branch else 0.0)
+        return self.capacitance_scale * max(0.0, total - self.stages[-1].miller)
 
     def stage_capacitance(self, number):
         """Ground part of an internal node's capacitance, less the couplings to both gates."""
@@ -135,7 +143,7 @@ def subcircuit(model):
     lines.append("* output capacitance")
     lines.append(f"cout {out} {vss} {model.output_capacitance:.6e}")
     network = model.network
-    if network.branch_capacitance:
+    if network.branch_capacitance and not model.folds_branch:
         lines.append(f"rbranch {out} branch {network.branch_resistance:.6e}")
         lines.append(f"cbranch branch {vss} {model.branch_capacitance:.6e}")
     lines.append(".ends")

@@ -12,12 +12,12 @@ from ..spice.run import RunError
 from . import subckt
 
 FIT_SLEWS = (0, 3, 6)            # grid indexes seen by the fit
-FIT_LOADS = (0, 1, 3, 6)
+FIT_LOADS = (0, 1, 3)
 LAG_START = 1e-12
 LAG_LIMITS = (1e-15, 300e-12)
 SCALE_START = 1.0
 SCALE_LIMITS = (0.5, 1.5)
-FIT_EVALUATIONS = 40
+FIT_EVALUATIONS = 30
 DIFFERENCE_STEP = 0.02           # relative; simulations are too noisy for the default
 
 

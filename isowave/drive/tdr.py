@@ -216,27 +216,61 @@ def fit_reflection(time, rho_values, rise):
     def worst(parameters, poles):
         return float(np.max(np.abs(misfit(parameters, poles)))) / (1.0 + rho_of(parameters[0]))
 
+    # One pole, kept when it fits the trace and holds the charge that the reflection delivered
     one = _least_squares(partial(misfit, poles=1), [[R, C]])
-    if worst(one, 1) <= SECOND_POLE_RESIDUAL:
+    total = charge_capacitance(time, values, rise, R, rho_inf)
+    if worst(one, 1) <= SECOND_POLE_RESIDUAL and abs(one[1] - total) <= SECOND_POLE_RESIDUAL * total:
         return _result(one, 1, worst(one, 1))
 
-    # Second, slower branch
-    two = _least_squares(partial(misfit, poles=2), _second_seeds(one[0], one[1], one[1] * _parallel(one[0])))
+    # Second, slower branch. Its few percent of rho are too faint to place the branch on
+    # their own, so the total is held to the charge.
+
+    def split(parameters):
+        R, C, R2 = parameters
+        return [R, C, R2, total - C] if total > C else [R, C, R2, np.nan]
+
+    def constrained(parameters):
+        return misfit(split(parameters), 2)
+
+    # A trace whose misfit is no slow branch (the charge adds nothing to one pole) is
+    # fitted with the branch free, as the plain least-squares network
+    seeds = _second_seeds(one[0], one[1], one[1] * _parallel(one[0]))
+    try:
+        two = split(_least_squares(constrained, [seed[:3] for seed in seeds if seed[1] < total]))
+    except RunError:
+        two = _least_squares(partial(misfit, poles=2), seeds)
     return _result(two, 2, worst(two, 2))
 
 
+def charge_capacitance(time, values, rise, R, rho_inf):
+    """Total capacitance from the charge of the reflection, whatever the network.
+
+    The load takes (r - rho) / Z0 from the line and passes (r + rho) / R through its
+    resistance, where r is the unit incident ramp; the rest charges its capacitance.
+    """
+    time, values = _checked(time, values, "rho trace")
+    ramp = np.clip(time / rise, 0.0, 1.0)
+    current = (ramp - values) / LINE_IMPEDANCE - (ramp + values) / R
+    charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))
+    if not (math.isfinite(charge) and charge > 0):
+        raise RunError(f"rho trace delivers a charge of {charge:.4g} per volt, not a capacitance")
+    # the trace starts at the reflection, so the incident step's first sample is at zero
+    return charge / (1.0 + rho_inf)
+
+
 def fit_admittance(frequency, values, poles):
-    """The same network fitted to Y(f), each point weighted by 1/|Y|."""
+    """The same network fitted to Y(f), the conductance against |Y| and the susceptance
+    against itself."""
     if poles not in (1, 2):
         raise RunError(f"an admittance fit takes 1 or 2 poles, not {poles!r}")
     frequency, values = _checked(frequency, np.asarray(values, dtype=complex), "admittance")
     if np.any(frequency <= 0) or np.any(values.real <= 0):
         raise RunError("admittance: frequencies and conductances must be positive")
-    size = np.abs(values)
-
+    # The susceptance is weighted by itself, because against |Y| the conductance would
+    # swamp it at low frequencies, where the slow branch of a buffer's output shows
     def misfit(parameters, count):
-        error = (admittance(frequency, *_network(parameters, count)) - values) / size
-        return np.concatenate((error.real, error.imag))
+        error = admittance(frequency, *_network(parameters, count)) - values
+        return np.concatenate((error.real / np.abs(values), error.imag / np.abs(values.imag)))
 
     R = 1.0 / values[0].real
     C = max(values[0].imag / (2 * np.pi * frequency[0]), 1e-18)
@@ -245,7 +279,7 @@ def fit_admittance(frequency, values, poles):
         found = one
     else:
         found = _least_squares(partial(misfit, count=2), _second_seeds(one[0], one[1], one[1] * _parallel(one[0])))
-    error = np.abs(admittance(frequency, *_network(found, poles)) - values) / size
+    error = np.abs(admittance(frequency, *_network(found, poles)) - values) / np.abs(values)
     return _result(found, poles, np.max(error))
 
 

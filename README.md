@@ -99,9 +99,10 @@ names an accuracy gate.
 
 ## 4. CI
 
-`.ci/run` installs the packages, runs `make test`, characterises afresh, runs the sign-off whole,
-prints signoff/pending, and reads every written Liberty in OpenSTA (any warning fails) and in Yosys,
-which maps tests/cases/inv_buf.v onto it. It must end within 60 minutes on two cores.
+`.ci/run` installs the packages, runs `make test`, characterises afresh (`make lib` and then `make
+drive`), runs the sign-off whole, prints signoff/pending, and reads every written Liberty in OpenSTA
+(any warning fails) and in Yosys, which maps tests/cases/inv_buf.v onto it. A drive model that
+misses its gates fails CI after the sign-off has run. CI must end within 60 minutes on two cores.
 
 ## 5. Packages
 

@@ -100,20 +100,24 @@ The benches below make the model. All run in the corner's own control scripts.
 
 | value | bench | use |
 |---|---|---|
-| gate levels | `.dc` of the related pin in 0.2 mV steps, the stage's gate and node probed | 31 levels, even along the path of (gate, node) in units of vdd, so they crowd where the stage switches |
+| gate levels | `.dc` of the related pin in 0.2 mV steps, the stage's gate and node probed | levels a tenth of vdd apart along the path of (gate, node), so they crowd where the stage switches (21 a stage on inv_2 and buf_8) |
 | static current | `.dc` of a current source into the node at each level, 3000 steps between the currents where the node passes each rail by 10% of vdd | one piecewise-linear curve a level, breakpoints placed by least squares in lmfit, every other sweep point held out |
-| output R, C, C2 | reflectometry: 50 ohm source, lossless 50 ohm line, 1 mV incident step at the quiet output, input at each rail | R from rho at the plateau, C from a one-pole fit of rho(t), with an R2-C2 branch when one pole leaves over 1% of the step |
+| output R, C, C2 | reflectometry: 50 ohm source, lossless 50 ohm line, 1 mV incident step at the quiet output, input at each rail | R from rho at the plateau, C from a one-pole fit of rho(t). An R2-C2 branch is fitted when one pole leaves over 1% of the step or its C differs by over 1% from the charge that the reflection delivered, and C + C2 is then held to that charge |
 | the same, second fit | `.ac` admittance of the output over the band that the reflection covers | R and total C must agree with the reflection within 2% |
 | quiescent R | slope of the static curve at zero current | must agree with the reflection's R within 2% |
 | internal node C | `.ac` of the internal node through the injection source, input at each rail | mean of the two |
 | Miller C | `.ac` with the stage's gate driven and its node held at its rail | gate-to-node capacitor of each stage |
 | input capacitance | the NLDM transient bench, median pin charge over the grid, less the first stage's Miller part | capacitor from the pin to VSS |
 
+On sg13g2_buf_8 the slow branch of the output is the second stage's Miller capacitance seen through
+the first stage, which the model holds as elements of its own. For a cell of more than one stage the
+branch is therefore not written, and its capacitance is kept at the output.
+
 The pin drives the first gate through a lag, a 1 fF node charged by a conductance that takes one
 value while the input rises and another while it falls. The lags and two capacitance factors (the
 output network and the internal nodes) are fitted by least squares in lmfit to the delay and slew
-of the transistor netlist at 24 grid points of the two arc states (slews 1, 4 and 7 of the shipped
-grid, loads 1, 2, 4 and 7). These are the NLDM transients, shared with `isowave ecsm` through the
+of the transistor netlist at 18 grid points of the two arc states (slews 1, 4 and 7 of the shipped
+grid, loads 1, 2 and 4). These are the NLDM transients, shared with `isowave ecsm` through the
 cache. The factors are bounded to 0.5 to 1.5. They are needed because the small-signal capacitance at
 a rail overstates the charge that the node takes in transit (inv_2 at hot125 fits 0.87).
 
