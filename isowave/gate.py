@@ -69,6 +69,9 @@ def print_worst(rows, checked):
     print(f"worst_use_of_bound_pct = {100 * worst['ratio']:.3f}")
     for name in FIGURES:
         mine = [row for row in rows if row["figure"] == name]
+        print(f"{name}_rows = {len(mine)}")
+        if not mine:
+            continue
         print(f"worst_{name}_error_pct = {max(abs(row['error_pct']) for row in mine):.3f}")
         print(f"worst_{name}_error_ps = {1e12 * max(abs(row['error']) for row in mine):.3f}")
 

@@ -522,3 +522,21 @@ def test_fault_patch_applies_and_scales_the_output(tmp_path):
     assert planted["cout"] == pytest.approx(1000 * clean["cout"], rel=1e-5)
     assert planted["cmiller1"] == pytest.approx(1000 * clean["cmiller1"], rel=1e-5)
     assert planted["cin"] == pytest.approx(clean["cin"], rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Check rows of a model that never settles
+# ------------------------------------------------------------------------------
+
+def test_unsettled_model_is_a_miss_not_a_crash(setup, tmp_path):
+    kit, corner, cell, bench = setup
+    _, states = model.single_input_states(cell)
+    # a 1 nF output capacitor: the output cannot cross before twice any stop time
+    text = "\n".join(line if not line.startswith("cout") else "cout Y VSS 1e-9"
+                     for line in subckt.subcircuit(hand_model()).splitlines())
+    engine = Engine(kit, tmp_path, 2, use_cache=False, label="unsettled")
+    drive = {state: 200e-6 for state in states}
+    grid_cell = SimpleNamespace(**{**vars(cell), "slews": cell.slews[:2], "loads": cell.loads[:2]})
+    rows = model.check(engine, kit, corner, grid_cell, text, states, drive)
+    assert rows and all(row["figure"] == "delay" and "not settled" in row["kind"] for row in rows)
+    assert all(row["ratio"] > 1 for row in rows)

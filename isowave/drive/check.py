@@ -48,7 +48,8 @@ def main(argv=None):
 
     report.write_csv(build / f"drive_{arguments.cell}.csv",
                      report.format_rows(rows, arguments.cell, corner.name), report.CHECK_COLUMNS)
-    print_worst(rows, len(rows) // 2)
+    print_worst(rows, len({(row["state"], row["slew"], row["load"]) for row in rows}))
+    print(f"model_unsettled_points = {sum('not settled' in row['kind'] for row in rows)}")
     print(f"dc_held_out_pct = {fitted['dc_held_out']:.4f}")
     print(f"network_difference_pct = {fitted['network']:.4f}")
     return 0

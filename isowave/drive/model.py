@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from .. import arcs as arcmod
 from .. import measure
-from ..benches import CellBench
+from ..benches import RAMP_START, CellBench
 from ..ecsm import EDGES, bound, drive_currents, run_settled
 from ..grid import Grid
 from ..kit import InputError
@@ -157,17 +157,30 @@ def check(engine, kit, corner, cell, text, states, drive, transistor_models=None
     jobs = [(state, point.slew, point.load, drive[state]) for state in states for point in grid.check_points()]
     kinds = [point for state in states for point in grid.check_points()]
     wanted = run_settled(engine, reference, jobs, f"{stage} transistor check points".strip())
-    got = switch.matched_runs(engine, modelled, jobs, wanted, f"{stage} model check points".strip())
+    got = switch.matched_runs(engine, modelled, jobs, wanted, f"{stage} model check points".strip(),
+                              keep_unsettled=True)
     rows = []
     for (state, slew, load, _), point, actual, model in zip(jobs, kinds, wanted, got):
-        for name, figure_of in (("delay", "delay"), ("slew", "slew")):
-            measured = getattr(reference, figure_of)(actual, state)
-            value = getattr(modelled, figure_of)(model, state)
+        kind = f"{point.slew_kind}/{point.load_kind}"
+        figures = [("delay", reference.delay(actual, state), None), ("slew", reference.slew(actual, state), None)]
+        if model["settled"]:
+            figures = [(name, measured, value(model, state)) for (name, measured, _), value
+                       in zip(figures, (modelled.delay, modelled.slew))]
+        else:
+            # The model's output has not passed its threshold by the stop time, so its delay
+            # is at least the time from the input's threshold to the stop; the slew is unknown
+            # and the delay row carries the miss.
+            share = modelled.thresholds[f"input_threshold_pct_{state.input_edge}"]
+            share = share if state.input_edge == "rise" else 1.0 - share
+            start = RAMP_START + share * modelled.full_ramp(slew, state.input_edge)
+            figures = [("delay", figures[0][1], model["t_stop"] - start)]
+            kind += " model not settled, delay at least"
+        for name, measured, value in figures:
             error = value - measured
             rows.append({
                 "arc": f"{state.related_pin}->{state.output}", "edge": state.output_edge,
                 "state": state.label(), "figure": name, "slew": slew, "load": load,
-                "kind": f"{point.slew_kind}/{point.load_kind}", "measured": measured, "table": value,
+                "kind": kind, "measured": measured, "table": value,
                 "error": error, "error_pct": 100.0 * error / measured if measured else float("inf"),
                 "bound": bound(measured), "ratio": abs(error) / bound(measured), "round": 0, "check": point,
             })

@@ -113,7 +113,7 @@ def subcircuit(model):
     lines = [f"* {model.cell} drive macromodel at {model.corner}, written by isowave drive"]
     if model.extrapolated:
         lines.append(f"* {model.corner} is an extrapolation of the device models beyond their range")
-    lines += [f"* {name:<22} {value:<14} {_bench(model, key)}" for name, value, key in _header_values(model)]
+    lines += [f"* {name:<22} {value:<22} {_bench(model, key)}" for name, value, key in _header_values(model)]
     lines.append(f".subckt {model.cell} {' '.join(model.ports)}")
 
     lines.append("* input pin")
@@ -161,8 +161,9 @@ def _header_values(model):
     rows = [("output resistance", f"{network.resistance:.4g} ohm", "network"),
             ("output capacitance", f"{network.capacitance * 1e15:.4g} fF", "network")]
     if network.branch_capacitance:
-        rows += [("branch resistance", f"{network.branch_resistance:.4g} ohm", "network"),
-                 ("branch capacitance", f"{network.branch_capacitance * 1e15:.4g} fF", "network")]
+        dropped, kept = (", not written", ", at the output") if model.folds_branch else ("", "")
+        rows += [("branch resistance", f"{network.branch_resistance:.4g} ohm{dropped}", "network"),
+                 ("branch capacitance", f"{network.branch_capacitance * 1e15:.4g} fF{kept}", "network")]
     rows += [("capacitance scale", f"{model.capacitance_scale:.4g}", "capacitance_scale"),
              ("input capacitance", f"{model.input_capacitance * 1e15:.4g} fF", "input_capacitance")]
     for number, stage in enumerate(model.stages, 1):

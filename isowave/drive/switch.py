@@ -7,7 +7,8 @@ import lmfit
 import numpy as np
 
 from ..benches import CellBench
-from ..ecsm import bound, run_settled
+from ..ecsm import bound
+from ..spice.run import RERUN_STOP_FACTOR
 from ..spice.run import RunError
 from . import subckt
 
@@ -26,18 +27,30 @@ def fit_points(cell):
     return [(slews[i], loads[j]) for i in FIT_SLEWS if i < len(slews) for j in FIT_LOADS if j < len(loads)]
 
 
-def matched_runs(engine, bench, jobs, references, stage=""):
+def matched_runs(engine, bench, jobs, references, stage="", keep_unsettled=False):
     """Records at (state, slew, load, drive) jobs, each run to the stop time at which its
-    transistor reference settled; one that has not settled is run again as usual."""
-    points = []
+    transistor reference settled, and once more at twice that when it has not settled.
+
+    A point that still has not settled is a failed run, unless keep_unsettled is set, when
+    its unsettled record is returned for the caller to judge.
+    """
+    stops = []
     for (state, slew, load, drive), reference in zip(jobs, references):
         t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
-        points.append(bench.transient_point(state, slew, load, max(t_stop, reference["t_stop"]), t_max))
-    records = engine.run(points, stage)
+        stops.append((max(t_stop, reference["t_stop"]), t_max))
+
+    def points(numbers, factor):
+        return [bench.transient_point(jobs[number][0], jobs[number][1], jobs[number][2],
+                                      factor * stops[number][0], stops[number][1]) for number in numbers]
+
+    records = engine.run(points(range(len(jobs)), 1.0), stage)
     again = [number for number, record in enumerate(records) if not record["settled"]]
     if again:
-        longer = run_settled(engine, bench, [jobs[number] for number in again], f"{stage} reruns".strip())
-        for number, record in zip(again, longer):
+        for number, record in zip(again, engine.run(points(again, RERUN_STOP_FACTOR), f"{stage} reruns".strip())):
+            if not record["settled"] and not keep_unsettled:
+                state, slew, load, _ = jobs[number]
+                raise RunError(f"{bench.cell.name} at {bench.corner.name}, {state.label()} slew={slew:.4g} "
+                               f"load={load:.4g}: output not settled at twice the stop time")
             records[number] = record
     return records
 
