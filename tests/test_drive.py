@@ -540,3 +540,15 @@ def test_unsettled_model_is_a_miss_not_a_crash(setup, tmp_path):
     rows = model.check(engine, kit, corner, grid_cell, text, states, drive)
     assert rows and all(row["figure"] == "delay" and "not settled" in row["kind"] for row in rows)
     assert all(row["ratio"] > 1 for row in rows)
+
+
+def test_committed_sample_buffers_a_ramp(setup, tmp_path):
+    kit = setup[0]
+    sample = Path(__file__).resolve().parents[1] / "models" / "drive" / "sg13g2_buf_8_hot125.sp"
+    assert "written by isowave drive sg13g2_buf_8 --corner hot125" in sample.read_text().splitlines()[0]
+    run_deck(kit, tmp_path, [
+        "* committed drive sample", f".include {sample}",
+        "vvdd vdd 0 1.08", "va a 0 pwl(0 0 10p 0 110p 1.08)", "xdut x a vdd 0 sg13g2_buf_8",
+        "cload x 0 50f", ".control", "tran 0.5p 1n", "wrdata out.dat v(x)", ".endc"])
+    time, output = np.loadtxt(tmp_path / "out.dat", unpack=True)
+    assert output[0] < 0.05 and output[-1] > 1.03

@@ -4,7 +4,6 @@
 import hashlib
 import math
 from dataclasses import dataclass
-from functools import partial
 from pathlib import Path
 
 import numpy as np

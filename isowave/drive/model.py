@@ -7,11 +7,11 @@ from dataclasses import dataclass, field
 from .. import arcs as arcmod
 from .. import measure
 from ..benches import RAMP_START, CellBench
-from ..ecsm import EDGES, bound, drive_currents, run_settled
+from ..ecsm import bound, drive_currents, run_settled
 from ..grid import Grid
 from ..kit import InputError
 from ..spice.run import RunError
-from . import dc, pwl, subckt, switch, tdr
+from . import dc, subckt, switch, tdr
 
 DC_BOUND = 0.01                  # of the largest current of a sweep, at held-out points
 NETWORK_BOUND = 0.02             # reflection against .ac, and R against the DC slope

@@ -110,7 +110,8 @@ def subcircuit(model):
     """ngspice text of the model, ports in the kit's order."""
     pin, out = model.related_pin, model.output
     vss = next(port for port in model.ports if port.upper() == "VSS")
-    lines = [f"* {model.cell} drive macromodel at {model.corner}, written by isowave drive"]
+    lines = [f"* {model.cell} drive macromodel at {model.corner}, "
+             f"written by isowave drive {model.cell} --corner {model.corner}"]
     if model.extrapolated:
         lines.append(f"* {model.corner} is an extrapolation of the device models beyond their range")
     lines += [f"* {name:<22} {value:<22} {_bench(model, key)}" for name, value, key in _header_values(model)]

@@ -65,7 +65,8 @@ report to `build/reports/drive/CORNER/` (a CSV of every check point, a histogram
 figures). The method is described in doc/method.md, section 6. Drive handles single-input cells so
 far. A model that misses one of its gates is not written, the command names it on stderr with its
 worst figure, and it exits with 1. `python3 -m isowave.drive.subckt CELL.json` writes CELL.sp again
-from its values.
+from its values. A sample, models/drive/sg13g2_buf_8_hot125.sp, is committed. It
+was written by `isowave drive sg13g2_buf_8 --corner hot125`, as its first line says.
 
 A cached result is used only when its stored digest and fields check out. Any other record is
 simulated again, with one line on stderr naming its file.
