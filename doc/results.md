@@ -3,7 +3,7 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-19 at commit 2b4e724 by `make lib`
+The figures below were made on 2026-12-20 at commit c0cec2a by `make lib`
 (`isowave ecsm cells.txt -o build/lib`) and `signoff run signoff/isowave.toml`.
 The worst check-point error is the largest error of a delay or slew table against
 ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.
@@ -36,7 +36,27 @@ fall apart, in fF.
 | sg13g2_inv_2 | hot150 | A | 5.38 (4.60 to 6.34) | 5.21 (4.50 to 6.34) |
 | sg13g2_buf_8 | hot150 | A | 9.10 (6.68 to 9.12) | 9.06 (6.52 to 9.12) |
 
-## 2. Sign-off
+## 2. Drive macromodels
+
+The drive figures were made by `make drive` (`isowave drive CELL`, every corner) in the same
+run. R and C are the reflectometry values at the quiet output with the input low and high,
+C2 the second branch where one pole did not fit. The lags are the fitted switching time of
+the first gate for a rising and a falling input, and the scale is the fitted factor on the
+output capacitance. The worst check error is the model against the transistor netlist at
+every check point of the shipped grid, delay and slew, as a share of 5% or 2 ps.
+
+| cell | corner | R low / high (ohm) | C low / high (fF) | C2 low / high (fF) | lag rise / fall (ps) | scale | worst DC fit | worst check error | use of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_buf_8 | cold_m40 | 95 / 143 | 6.69 / 7.35 | 2.94 / 3.47 | 0.0839 / 0.83 | 0.760 | 0.51% | +2.55% (+2.65 ps), slew A:fall>X:fall:- | 51% |
+| sg13g2_inv_2 | cold_m40 | 570 / 379 | 2.24 / 1.86 | 0.67 / 0.73 | 0.61 / 0.769 | 0.804 | 0.51% | -1.76% (-0.73 ps), delay A:rise>Y:fall:- | 35% |
+| sg13g2_buf_8 | typ25 | 121 / 214 | 6.91 / 7.54 | 2.84 / 3.32 | 0.258 / 1.46 | 0.754 | 0.51% | +2.95% (+2.39 ps), slew A:fall>X:fall:- | 59% |
+| sg13g2_inv_2 | typ25 | 856 / 484 | 2.29 / 1.92 | 0.62 / 0.70 | 1.25 / 0.731 | 0.834 | 0.50% | +1.98% (+0.59 ps), slew A:rise>Y:fall:- | 29% |
+| sg13g2_buf_8 | hot125 | 187 / 312 | 7.24 / 7.88 | 2.72 / 3.14 | 0.001 / 1.7 | 0.739 | 0.52% | +2.92% (+4.27 ps), slew A:fall>X:fall:- | 58% |
+| sg13g2_inv_2 | hot125 | 1249 / 749 | 2.38 / 2.00 | 0.58 / 0.66 | 1.26 / 0.659 | 0.863 | 0.51% | +2.40% (+0.74 ps), slew A:rise>Y:fall:- | 37% |
+| sg13g2_buf_8 | hot150 | 196 / 316 | 7.29 / 7.96 | 2.70 / 3.13 | 0.001 / 1.84 | 0.742 | 0.51% | +2.84% (+4.19 ps), slew A:fall>X:fall:- | 57% |
+| sg13g2_inv_2 | hot150 | 1264 / 785 | 2.40 / 2.01 | 0.57 / 0.66 | 1.38 / 0.808 | 0.856 | 0.51% | +2.45% (+0.77 ps), slew A:rise>Y:fall:- | 38% |
+
+## 3. Sign-off
 
 The sign-off's verdict was PASS. Its corner medians against the kit's
 tables and the worst use of bound of the project's check-point benches are listed below.
@@ -48,9 +68,18 @@ tables and the worst use of bound of the project's check-point benches are liste
 | kit_median_error_typ25_plain_pct | 6.706 |
 | spec.buf_8_check_points | 92.354 |
 | spec.buf_8_checked | 1112.000 |
+| spec.buf_8_drive_check_points | 59.023 |
+| spec.buf_8_drive_checked | 480.000 |
+| spec.buf_8_drive_dc_fit | 0.518 |
+| spec.buf_8_drive_network | 1.126 |
 | spec.inv_2_check_points | 66.080 |
 | spec.inv_2_checked | 2464.000 |
+| spec.inv_2_drive_check_points | 38.418 |
+| spec.inv_2_drive_checked | 480.000 |
+| spec.inv_2_drive_dc_fit | 0.510 |
+| spec.inv_2_drive_network | 1.830 |
 
-## 3. CI time
+## 4. CI time
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 13.4 minutes of wall time.
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 36.2 minutes of wall time.
+From the file times of that run: install and tests 2.9 minutes, make lib 9.8, make drive 9.4 (inv_2 2.7, buf_8 6.7), and the sign-off with its planted fault 14.1. It ran beside a second CI run pinned to two other cores.
