@@ -27,6 +27,11 @@ def _number(value):
     return f"{value:.6e}"
 
 
+def spice_ports(kit, cell):
+    """Instance ports of the cell in the kit's order, supplies on the bench's nets."""
+    return " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in kit.ports(cell.name))
+
+
 def vector_key(levels):
     return tuple(sorted(levels.items()))
 
@@ -48,13 +53,11 @@ class CellBench:
             raise ValueError(f"{cell.name}: one output pin is handled, not {len(cell.outputs)}")
         self.output = next(iter(cell.outputs))
 
-        ports = []
-        for port in kit.ports(cell.name):
-            ports.append({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()))
+        self.models = models or kit_models(corner)
         sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)" for pin in cell.inputs)
-        fields = dict(cell=cell.name, corner=corner.name, models=models or kit_models(corner),
+        fields = dict(cell=cell.name, corner=corner.name, models=self.models,
                       temp=f"{corner.temp:g}", vdd=f"{self.vdd:g}", sources=sources,
-                      ports=" ".join(ports), output=self.output.lower())
+                      ports=spice_ports(kit, cell), output=self.output.lower())
         self.transient_header = template("transient.sp").format(**fields)
         self.static_header = template("dc.sp").format(**fields)
 

@@ -60,11 +60,18 @@ class CellResult:
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_settled(engine, bench, jobs_list, stage=""):
-    """Transients for (state, slew, load, drive); one rerun at twice the stop time."""
+def run_settled(engine, bench, jobs_list, stage="", least_stops=None, keep_unsettled=False):
+    """Transients for (state, slew, load, drive); one rerun at twice the stop time.
+
+    least_stops, one a job, raises an estimated stop time to a known one. A point that
+    has not settled after the rerun is a failed run, unless keep_unsettled is set, when
+    its unsettled record is returned for the caller to judge.
+    """
     points, stops = [], []
-    for state, slew, load, drive in jobs_list:
+    for number, (state, slew, load, drive) in enumerate(jobs_list):
         t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
+        if least_stops is not None:
+            t_stop = max(t_stop, least_stops[number])
         stops.append((t_stop, t_max))
         points.append(bench.transient_point(state, slew, load, t_stop, t_max))
     records = engine.run(points, stage)
@@ -77,7 +84,7 @@ def run_settled(engine, bench, jobs_list, stage=""):
             t_stop, t_max = stops[number]
             longer.append(bench.transient_point(state, slew, load, RERUN_STOP_FACTOR * t_stop, t_max))
         for number, record in zip(again, engine.run(longer, f"{stage} reruns".strip())):
-            if not record["settled"]:
+            if not record["settled"] and not keep_unsettled:
                 raise RunError(f"{bench.cell.name} at {bench.corner.name}, {longer[again.index(number)].label}: "
                                f"output not settled at twice the stop time")
             records[number] = record
@@ -183,6 +190,17 @@ def build_tables(bench, arc_states, measured, grid):
     return tables
 
 
+def check_row(arc, edge, figure, check, measured, value, round_number=0, **extra):
+    """A modelled figure against ngspice at one check point, with its share of the bound."""
+    error = value - measured
+    return {
+        "arc": arc, "edge": edge, **extra, "figure": figure, "slew": check.slew, "load": check.load,
+        "kind": f"{check.slew_kind}/{check.load_kind}", "measured": measured, "table": value,
+        "error": error, "error_pct": 100.0 * error / measured if measured else float("inf"),
+        "bound": bound(measured), "ratio": abs(error) / bound(measured), "round": round_number, "check": check,
+    }
+
+
 def check_rows(bench, arc_states, tables, measured, grid, round_number):
     rows = []
     for (arc, states), table in zip(arc_states, tables):
@@ -191,17 +209,8 @@ def check_rows(bench, arc_states, tables, measured, grid, round_number):
                 _, figures = _slowest(bench, states, measured, check.slew, check.load, edge)
                 for name, values in (("delay", table.delay[edge]), ("slew", table.slew[edge])):
                     predicted = interpolate(grid.slews, grid.loads, values, check.slew, check.load)
-                    actual = figures[name]
-                    error = predicted - actual
-                    rows.append({
-                        "arc": f"{arc.related_pin}->{arc.output}" + (f" when {arc.when}" if arc.when else ""),
-                        "edge": edge, "figure": name, "slew": check.slew, "load": check.load,
-                        "kind": f"{check.slew_kind}/{check.load_kind}", "measured": actual,
-                        "table": predicted, "error": error,
-                        "error_pct": 100.0 * error / actual if actual else float("inf"),
-                        "bound": bound(actual), "ratio": abs(error) / bound(actual),
-                        "round": round_number, "check": check,
-                    })
+                    label = f"{arc.related_pin}->{arc.output}" + (f" when {arc.when}" if arc.when else "")
+                    rows.append(check_row(label, edge, name, check, figures[name], predicted, round_number))
     return rows
 
 

@@ -313,6 +313,28 @@ class Kit:
                 ports[words[1]] = words[2:]
         return ports
 
+    @cached_property
+    def _subckt_devices(self):
+        devices, current = {}, None
+        for line in self.netlist.read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) >= 2:
+                current = devices.setdefault(words[1], [])
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword[0] in "xm":
+                current.append(words)
+        return devices
+
+    def devices(self, cell):
+        """Device lines of the cell's subcircuit, split into words."""
+        if cell not in self._subckt_devices:
+            raise InputError(f"unknown cell {cell}")
+        return self._subckt_devices[cell]
+
     def ports(self, cell):
         if cell not in self._subckt_ports:
             raise InputError(f"unknown cell {cell}")

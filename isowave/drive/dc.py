@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..benches import kit_models
+from ..benches import kit_models, spice_ports
 from ..kit import InputError
 from ..spice.run import RunError
 from ..spice.script import Point, template
@@ -29,22 +29,7 @@ def _number(value):
 
 
 def _driving_gates(kit, cell_name, node):
-    inside, gates = False, set()
-    for line in kit.netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell_name
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words[0][0].lower() in "xm" and len(words) >= 5:
-            drain, gate, source = words[1], words[2], words[3]
-            if node in (drain, source):
-                gates.add(gate)
-    return gates
+    return {words[2] for words in kit.devices(cell_name) if len(words) >= 5 and node in (words[1], words[3])}
 
 
 def stages(kit, cell, output):
@@ -62,6 +47,11 @@ def stages(kit, cell, output):
         if len(chain) > 4:
             raise InputError(f"{cell.name}: more than four stages to {output}")
         node = gate
+
+
+def _digest(reduction):
+    """Point reduction: the bench's own digest and this file."""
+    return hashlib.sha256((reduction + Path(__file__).read_text()).encode()).hexdigest()
 
 
 def probe(cell, node):
@@ -90,16 +80,13 @@ class DcBench:
         self.side = tuple(side)
         self.node, self.gate = node, gate
         self.node_probe, self.gate_probe = probe(cell, node), probe(cell, gate)
-        self.output = self.node_probe
 
-        ports = [{"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in kit.ports(cell.name)]
         sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 dc 0" for pin in cell.inputs)
         self.header = template("drive_dc.sp").format(
             cell=cell.name, corner=corner.name, models=models or kit_models(corner),
             temp=f"{corner.temp:g}", vdd=f"{self.vdd:g}", sources=sources,
-            ports=" ".join(ports), node=self.node_probe)
-        source = Path(__file__).read_text()
-        self.reduction = hashlib.sha256((reduction + source).encode()).hexdigest()
+            ports=spice_ports(kit, cell), node=self.node_probe)
+        self.reduction = _digest(reduction)
 
     def _held(self, related_volts):
         lines = [f"alter v{pin.lower()} dc = {volts:g}" for pin, volts in
@@ -140,23 +127,23 @@ class DcBench:
                      f"node capacitance {self.cell.name} {self.node}", missing=_capacitance_missing)
 
 
-def miller_capacitance(engine, kit, corner, cell, related_pin, node, gate, models=None, reduction=""):
+def miller_capacitance(engine, kit, corner, cell, related_pin, node, gate, depth, models=None, reduction=""):
     """Gate to node capacitance of one stage at both input rails, the mean of the two.
 
-    The gate is driven with ac 1 and the node is held at its rail by a source, so the
-    node source's current is the coupling alone.
+    depth counts the stage from the related pin (1 for the first). The gate is driven
+    with ac 1 and the node is held at its rail by a source, so the node source's
+    current is the coupling alone.
     """
     gate_probe, node_probe = probe(cell, gate), probe(cell, node)
-    ports = [{"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in kit.ports(cell.name)]
     sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 dc 0 ac {1 if pin == gate else 0}" for pin in cell.inputs)
     gate_source = "" if gate in cell.inputs else f"vgate {gate_probe} 0 dc 0 ac 1"
     header = template("drive_miller.sp").format(
         cell=cell.name, corner=corner.name, models=models or kit_models(corner), temp=f"{corner.temp:g}",
-        vdd=f"{corner.vdd:g}", sources=sources, ports=" ".join(ports), gate_source=gate_source, node=node_probe)
-    digest = hashlib.sha256((reduction + Path(__file__).read_text()).encode()).hexdigest()
+        vdd=f"{corner.vdd:g}", sources=sources, ports=spice_ports(kit, cell), gate_source=gate_source,
+        node=node_probe)
+    digest = _digest(reduction)
 
-    # each inverting stage puts its gate and node at opposite rails; the chain sets which
-    depth = [stage_node for stage_node, _ in stages(kit, cell, next(iter(cell.outputs)))].index(node) + 1
+    # each inverting stage puts its gate and node at opposite rails; the depth sets which
     points = []
     for level in (0, 1):
         gate_level = level if depth % 2 == 1 else 1 - level

@@ -7,13 +7,13 @@ from dataclasses import dataclass, field
 from .. import arcs as arcmod
 from .. import measure
 from ..benches import RAMP_START, CellBench
-from ..ecsm import bound, drive_currents, run_settled
+from ..ecsm import check_row, drive_currents, run_settled
 from ..grid import Grid
 from ..kit import InputError
 from ..spice.run import RunError
-from . import dc, subckt, switch, tdr
+from . import dc, pwl, subckt, switch, tdr
 
-DC_BOUND = 0.01                  # of the largest current of a sweep, at held-out points
+DC_BOUND = pwl.HELD_OUT_BOUND    # of the largest current of a sweep, at held-out points
 NETWORK_BOUND = 0.02             # reflection against .ac, and R against the DC slope
 CHECK_BOUND = 1.0                # share of 5% or 2 ps
 
@@ -95,14 +95,14 @@ def characterise(engine, kit, corner, cell):
         capacitance = None
         if number < len(chain):
             capacitance = dc.node_capacitance(engine, dcbench, f"{stage} stage {number} capacitance")
-        miller = max(0.0, dc.miller_capacitance(engine, kit, corner, cell, pin, node, gate,
+        miller = max(0.0, dc.miller_capacitance(engine, kit, corner, cell, pin, node, gate, number,
                                                 reduction=bench.reduction))
         built.append((subckt.Stage(node, gate, [curve.level.gate for curve in curves],
                                    [curve.level.input for curve in curves], [curve.fit for curve in curves],
                                    capacitance, miller), curves))
 
     # quiet output: reflectometry at both input rails, DC slope alongside
-    last, curves = built[-1]
+    curves = built[-1][1]
     networks, slopes = {}, {}
     for level in (0, 1):
         networks[level] = tdr.reflectometry(engine, bench, {pin: level})
@@ -157,33 +157,27 @@ def check(engine, kit, corner, cell, text, states, drive, transistor_models=None
     jobs = [(state, point.slew, point.load, drive[state]) for state in states for point in grid.check_points()]
     kinds = [point for state in states for point in grid.check_points()]
     wanted = run_settled(engine, reference, jobs, f"{stage} transistor check points".strip())
-    got = switch.matched_runs(engine, modelled, jobs, wanted, f"{stage} model check points".strip(),
-                              keep_unsettled=True)
+    got = run_settled(engine, modelled, jobs, f"{stage} model check points".strip(),
+                      [record["t_stop"] for record in wanted], keep_unsettled=True)
     rows = []
     for (state, slew, load, _), point, actual, model in zip(jobs, kinds, wanted, got):
-        kind = f"{point.slew_kind}/{point.load_kind}"
-        figures = [("delay", reference.delay(actual, state), None), ("slew", reference.slew(actual, state), None)]
+        arc, extra = f"{state.related_pin}->{state.output}", {"state": state.label()}
         if model["settled"]:
-            figures = [(name, measured, value(model, state)) for (name, measured, _), value
-                       in zip(figures, (modelled.delay, modelled.slew))]
-        else:
-            # The model's output has not passed its threshold by the stop time, so its delay
-            # is at least the time from the input's threshold to the stop; the slew is unknown
-            # and the delay row carries the miss.
-            share = modelled.thresholds[f"input_threshold_pct_{state.input_edge}"]
-            share = share if state.input_edge == "rise" else 1.0 - share
-            start = RAMP_START + share * modelled.full_ramp(slew, state.input_edge)
-            figures = [("delay", figures[0][1], model["t_stop"] - start)]
-            kind += " model not settled, delay at least"
-        for name, measured, value in figures:
-            error = value - measured
-            rows.append({
-                "arc": f"{state.related_pin}->{state.output}", "edge": state.output_edge,
-                "state": state.label(), "figure": name, "slew": slew, "load": load,
-                "kind": kind, "measured": measured, "table": value,
-                "error": error, "error_pct": 100.0 * error / measured if measured else float("inf"),
-                "bound": bound(measured), "ratio": abs(error) / bound(measured), "round": 0, "check": point,
-            })
+            for name in ("delay", "slew"):
+                rows.append(check_row(arc, state.output_edge, name, point, getattr(reference, name)(actual, state),
+                                      getattr(modelled, name)(model, state), **extra))
+            continue
+
+        # The model's output has not passed its threshold by the stop time, so its delay
+        # is at least the time from the input's threshold to the stop; the slew is unknown
+        # and the delay row carries the miss.
+        share = modelled.thresholds[f"input_threshold_pct_{state.input_edge}"]
+        share = share if state.input_edge == "rise" else 1.0 - share
+        start = RAMP_START + share * modelled.full_ramp(slew, state.input_edge)
+        row = check_row(arc, state.output_edge, "delay", point, reference.delay(actual, state),
+                        model["t_stop"] - start, **extra)
+        row["kind"] += " model not settled, delay at least"
+        rows.append(row)
     return rows
 
 

@@ -7,8 +7,7 @@ import lmfit
 import numpy as np
 
 from ..benches import CellBench
-from ..ecsm import bound
-from ..spice.run import RERUN_STOP_FACTOR
+from ..ecsm import bound, run_settled
 from ..spice.run import RunError
 from . import subckt
 
@@ -27,47 +26,20 @@ def fit_points(cell):
     return [(slews[i], loads[j]) for i in FIT_SLEWS if i < len(slews) for j in FIT_LOADS if j < len(loads)]
 
 
-def matched_runs(engine, bench, jobs, references, stage="", keep_unsettled=False):
-    """Records at (state, slew, load, drive) jobs, each run to the stop time at which its
-    transistor reference settled, and once more at twice that when it has not settled.
-
-    A point that still has not settled is a failed run, unless keep_unsettled is set, when
-    its unsettled record is returned for the caller to judge.
-    """
-    stops = []
-    for (state, slew, load, drive), reference in zip(jobs, references):
-        t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
-        stops.append((max(t_stop, reference["t_stop"]), t_max))
-
-    def points(numbers, factor):
-        return [bench.transient_point(jobs[number][0], jobs[number][1], jobs[number][2],
-                                      factor * stops[number][0], stops[number][1]) for number in numbers]
-
-    records = engine.run(points(range(len(jobs)), 1.0), stage)
-    again = [number for number, record in enumerate(records) if not record["settled"]]
-    if again:
-        for number, record in zip(again, engine.run(points(again, RERUN_STOP_FACTOR), f"{stage} reruns".strip())):
-            if not record["settled"] and not keep_unsettled:
-                state, slew, load, _ = jobs[number]
-                raise RunError(f"{bench.cell.name} at {bench.corner.name}, {state.label()} slew={slew:.4g} "
-                               f"load={load:.4g}: output not settled at twice the stop time")
-            records[number] = record
-    return records
-
-
 def model_runs(engine, kit, corner, cell, model, jobs, references, library, stage=""):
-    """Records of the macromodel at (state, slew, load, drive) jobs."""
+    """Records of the macromodel at (state, slew, load, drive) jobs, each run at least to
+    the stop time at which its transistor reference settled."""
     bench = CellBench(kit, corner, cell, models=subckt.subcircuit(model), library=library)
-    return bench, matched_runs(engine, bench, jobs, references, stage)
+    return bench, run_settled(engine, bench, jobs, stage, [reference["t_stop"] for reference in references])
 
 
 def errors(reference_bench, model_bench, jobs, references, records):
     """Delay and slew of the model against the transistor, as shares of the bound."""
     shares = []
     for (state, _, _, _), reference, record in zip(jobs, references, records):
-        for figure in (reference_bench.delay, reference_bench.slew):
-            measured = figure(reference, state)
-            modelled = (model_bench.delay if figure == reference_bench.delay else model_bench.slew)(record, state)
+        for figure in ("delay", "slew"):
+            measured = getattr(reference_bench, figure)(reference, state)
+            modelled = getattr(model_bench, figure)(record, state)
             shares.append((modelled - measured) / bound(measured))
     return np.asarray(shares)
 

@@ -10,6 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ..arcs import Expression
+from ..benches import spice_ports
 from ..measure import MeasureError
 from ..spice.run import RunError
 from ..spice.script import DECKS, Point, template
@@ -291,22 +292,12 @@ def _number(value):
     return f"{value:.6e}"
 
 
-def _models(bench):
-    """Model lines of the bench, read back from its transient header."""
-    lines = bench.transient_header.splitlines()
-    end = next((k for k, line in enumerate(lines) if line.startswith(".temp ")), None)
-    if end is None or end < 2:
-        raise RunError(f"{bench.cell.name}: no model lines in the transient header")
-    return "\n".join(lines[1:end])
-
-
 def _header(bench, delay):
-    ports = [{"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in bench.kit.ports(bench.cell.name)]
     sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 dc 0 ac 0" for pin in bench.cell.inputs)
     return template("drive_tdr.sp").format(
-        cell=bench.cell.name, corner=bench.corner.name, models=_models(bench),
+        cell=bench.cell.name, corner=bench.corner.name, models=bench.models,
         temp=f"{bench.corner.temp:g}", vdd=f"{bench.vdd:g}", sources=sources,
-        ports=" ".join(ports), output=bench.output.lower(), delay=_number(delay))
+        ports=spice_ports(bench.kit, bench.cell), output=bench.output.lower(), delay=_number(delay))
 
 
 def _reduction(bench):
