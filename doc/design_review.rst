@@ -281,3 +281,64 @@ and passes after the fix.
        version, and the histograms have both axes labelled at 500x400 a panel.
      - tests/test_reports.py (progress, rounds named, summaries per corner, histogram, README),
        tests/test_grid.py::test_summary_row_fields and tests/test_cli.py::test_version
+
+4. Review of the budget revision
+--------------------------------
+
+The second turn of the plan's review (budgets after the first library) is listed below. Its parts
+belong to the issue of sg13g2_nand3_1 and the simulation budget, and each stands on the open-items
+list until that issue builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R14
+     - A configuration that includes the four-corner limits with libraries at hot125 only ends
+       SIGNOFF FAIL for every other corner.
+     - serious
+     - Two more locked limits files, hot.limits.toml and corners.limits.toml (copied, committed),
+       each for one CI configuration.
+     - not built yet; open item review3:14:split_configurations
+   * - R15
+     - The CI budget held only if the multi-input cells need no added points.
+     - serious
+     - A budget per stage, sized from the first multi-input cells.
+     - not built yet; open item review3:15:stage_budget
+   * - R16
+     - With check points read from characterisation's records, nothing re-simulates the ECSM
+       crossings, the bump or the energy.
+     - serious
+     - One deck per side state and corner at one check point, measured by ngspice ``meas``.
+     - not built yet; open item review3:16:second_simulation
+   * - R17
+     - The log scan fails a whole script, so an abort retry cannot keep its good points.
+     - serious
+     - Point markers in the log, each failure line charged to its point.
+     - not built yet; open item review3:17:abort_retry
+   * - R18
+     - Dropping the geometric midpoint misses a bend inside a wide interval.
+     - serious
+     - Every interval keeps its geometric midpoint beside its arithmetic mean.
+     - tests/test_grid.py (check-point tests); the synthetic bend test is open item
+       review3:18:bend_test
+   * - M6
+     - Pin capacitance depends on the bench point.
+     - minor
+     - The median over the grid is written with its range.
+     - section 3, case 1
+   * - M7
+     - A default group's ECSM waveforms need a side state.
+     - minor
+     - They come from the side state of its worst delay.
+     - not built yet; open item brief:ecsm:waveforms
+   * - M8
+     - hot150 has no shipped table.
+     - minor
+     - The sign-off's reference check names it as not compared.
+     - the sign-off's note in every CI run ("corner hot150 was not compared")
