@@ -3,7 +3,7 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-20 at commit c0cec2a by `make lib`
+The figures below were made on 2026-12-20 at commit c59d662 by `make lib`
 (`isowave ecsm cells.txt -o build/lib`) and `signoff run signoff/isowave.toml`.
 The worst check-point error is the largest error of a delay or slew table against
 ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.
@@ -81,5 +81,5 @@ tables and the worst use of bound of the project's check-point benches are liste
 
 ## 4. CI time
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 36.2 minutes of wall time.
-From the file times of that run: install and tests 2.9 minutes, make lib 9.8, make drive 9.4 (inv_2 2.7, buf_8 6.7), and the sign-off with its planted fault 14.1. It ran beside a second CI run pinned to two other cores.
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 31.6 minutes of wall time.
+From the file times of that run: install and tests 2.2 minutes, make lib 7.1, make drive 7.3 (inv_2 2.0, buf_8 5.4), and the sign-off with its planted fault 14.9.
