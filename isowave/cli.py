@@ -46,7 +46,11 @@ def build_parser():
     net.add_argument("spef")
     net.add_argument("--check", action="store_true")
     net.add_argument("--reduce", choices=["pi"])
-    _common(net)
+    net.add_argument("--liberty", metavar="FILE", help="sink pin capacitance from this Liberty")
+    net.add_argument("--netlist", metavar="FILE", help="Verilog netlist naming each instance's cell")
+    net.add_argument("--pin-cap", choices=["capacitance", "rise", "fall", "rise_max", "fall_max"], default="capacitance",
+                     help="which pin capacitance of the Liberty")
+    net.add_argument("--build", default="build", metavar="DIR", help="reports and pi models")
 
     table = commands.add_parser("ecsm", help="Liberty tables for a list of cells")
     table.add_argument("cells", help="file with one cell name a line")
@@ -319,6 +323,11 @@ def write_drive(results, build):
     return missed
 
 
+def run_net(arguments):
+    from .net import command
+    return command.run(arguments)
+
+
 def not_built(arguments):
     sys.stderr.write(f"isowave {arguments.command}: not built yet\n")
     return 2
@@ -326,7 +335,7 @@ def not_built(arguments):
 
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
-    handlers = {"ecsm": run_ecsm, "drive": run_drive, "net": not_built, "correlate": not_built}
+    handlers = {"ecsm": run_ecsm, "drive": run_drive, "net": run_net, "correlate": not_built}
     previous = {number: signal.signal(number, _on_signal) for number in EXIT_SIGNALS}
     try:
         return handlers[arguments.command](arguments)

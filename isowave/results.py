@@ -60,7 +60,40 @@ def drive_lines(drive):
     return lines
 
 
-def render(summary, report, models, ci_seconds, ci_command, note="", drive=()):
+NET_CASES = {"fanout": "tests/cases/fanout_tree.spef", "fixture": "tests/fixtures/flow_counter/counter.spef"}
+
+
+def net_lines(nets, figures, number):
+    """Table of the net cases from the net command's summaries and the sign-off's net rows."""
+    lines = [
+        "",
+        f"## {number}. Nets",
+        "",
+        "The net figures were made by `make net` (`isowave net SPEF --check --reduce pi` with the",
+        "kit's typ25 Liberty for the sink pin capacitance) and by the sign-off's net bench in the same",
+        "run. The Elmore error is the worst sink against the first moment of an ngspice step response.",
+        "The moment difference is the worst of y1, y2 and y3 against a fit to the net's `.ac`",
+        "admittance, and the OpenSTA difference the worst of C1, R and C2 against report_dcalc.",
+        "",
+        "| case | SPEF | nets | failed | with coupling | largest Elmore (ps) | Elmore error | moment difference | OpenSTA difference |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for case, spef in NET_CASES.items():
+        record = next((r for r in nets if r["spef"] == spef), None)
+        if record is None:
+            raise KeyError(f"no net summary for {spef}")
+        row = [case, spef, record["nets"], record["failed"], record["coupling_nets"],
+               record["largest_elmore"]["elmore_ps"]]
+        for figure in ("elmore", "moments", "pi_opensta"):
+            key = f"spec.net_{case}_{figure}"
+            if key not in figures:
+                raise KeyError(f"the sign-off report has no {key}")
+            row.append(f"{figures[key]:.2g}%")
+        lines.append("| " + " | ".join(str(value) for value in row) + " |")
+    return lines
+
+
+def render(summary, report, models, ci_seconds, ci_command, note="", drive=(), nets=()):
     commit = _git("rev-parse", "--short", "HEAD")
     dirty = " with uncommitted changes" if _git("status", "--porcelain", "--untracked-files=no") else ""
     today = date.today().isoformat()
@@ -112,11 +145,16 @@ def render(summary, report, models, ci_seconds, ci_command, note="", drive=()):
                 record["cell"], record["corner"], pin,
                 *(f"{1e15 * edges[edge][0]:.2f} ({1e15 * edges[edge][1]:.2f} to {1e15 * edges[edge][2]:.2f})"
                   for edge in ("rise", "fall"))))
+    number = 2
     if drive:
         lines += drive_lines(drive)
+        number += 1
+    if nets:
+        lines += net_lines(nets, figures, number)
+        number += 1
     lines += [
         "",
-        f"## {3 if drive else 2}. Sign-off",
+        f"## {number}. Sign-off",
         "",
         f"The sign-off's verdict was {report.get('verdict', 'missing')}. Its corner medians against the kit's",
         "tables and the worst use of bound of the project's check-point benches are listed below.",
@@ -125,10 +163,10 @@ def render(summary, report, models, ci_seconds, ci_command, note="", drive=()):
         "|---|---|",
     ]
     for key in sorted(figures):
-        lines.append(f"| {key} | {figures[key]:.3f} |")
+        lines.append(f"| {key} | {figures[key]:.4g} |")
     lines += [
         "",
-        f"## {4 if drive else 3}. CI time",
+        f"## {number + 1}. CI time",
         "",
         f"`{ci_command}` on a clean clone with an empty HOME took {ci_seconds / 60:.1f} minutes of wall time."
         if ci_seconds else "CI was not timed in this run.",
@@ -169,9 +207,10 @@ def main(argv=None):
     for corner in [entry["name"] for entry in limits.get("corner", [])]:
         for path in sorted((build / "reports" / "drive" / corner).glob("*.json")):
             drive.append(json.loads(path.read_text()))
+    nets = [json.loads(path.read_text()) for path in sorted((build / "reports" / "net").glob("*/summary.json"))]
     try:
         text = render(summary, report, build / "signoff" / "isowave" / "models",
-                      arguments.ci_seconds, arguments.ci_command, arguments.note, drive)
+                      arguments.ci_seconds, arguments.ci_command, arguments.note, drive, nets)
     except (FileNotFoundError, KeyError) as error:
         sys.stderr.write(f"results: {error}\n")
         return 1

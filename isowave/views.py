@@ -10,9 +10,10 @@ import tempfile
 from pathlib import Path
 
 from .arcs import Expression
-from .kit import InputError, LibertyFile
+from .kit import InputError, Kit, LibertyFile
 
 STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_lib.tcl"
+SPEF_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_spef.tcl"
 TOOL_PROBLEM = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
 _STA_LINE = re.compile(r"^isowave: library (\S+) temperature (\S+) cells (\d+)$")
 
@@ -45,6 +46,23 @@ def opensta_read(lib):
         raise ViewError(f"OpenSTA on {lib.name}: the read did not finish: {output.strip()[-300:]}")
     name, temperature, cells = libraries[0].groups()
     return {"library": name, "temperature": float(temperature), "cells": int(cells)}
+
+
+def opensta_spef(spef, netlist, top, lib):
+    """Read a SPEF with its netlist over a Liberty; any warning or error fails."""
+    for path in (spef, netlist, lib):
+        if not Path(path).is_file():
+            raise ViewError(f"{path} not found")
+    env = dict(os.environ, ISOWAVE_LIB=str(lib), ISOWAVE_NETLIST=str(netlist), ISOWAVE_TOP=top,
+               ISOWAVE_SPEF=str(spef))
+    code, output = _run(["sta", "-no_init", "-no_splash", "-exit", str(SPEF_SCRIPT)], env=env)
+    problems = [line for line in output.splitlines() if TOOL_PROBLEM.search(line)]
+    if code != 0 or problems:
+        raise ViewError(f"OpenSTA on {Path(spef).name}: exit {code}; " + " | ".join(problems[:5]))
+    nets = re.search(r"^isowave: nets (\d+)$", output, re.M)
+    if "isowave: read done" not in output or not nets:
+        raise ViewError(f"OpenSTA on {Path(spef).name}: the read did not finish: {output.strip()[-300:]}")
+    return {"nets": int(nets.group(1))}
 
 
 def _buffer_and_inverter(lib):
@@ -104,7 +122,9 @@ def yosys_map(lib, design, top):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m isowave.views")
-    parser.add_argument("libs", nargs="+")
+    parser.add_argument("libs", nargs="*")
+    parser.add_argument("--spef", nargs=3, action="append", default=[], metavar=("SPEF", "NETLIST", "TOP"),
+                        help="a SPEF to read with its netlist over the kit's typ25 Liberty")
     parser.add_argument("--design", default="tests/cases/inv_buf.v")
     parser.add_argument("--top", default="inv_buf")
     arguments = parser.parse_args(argv)
@@ -118,6 +138,23 @@ def main(argv=None):
         except (ViewError, InputError) as error:
             print(f"{lib}: {error}")
             failed += 1
+    if arguments.spef:
+        try:
+            kit = Kit()
+            lib = kit.shipped(kit.corner("typ25")).path
+        except InputError as error:
+            print(f"SPEF reads: {error}")
+            return 1
+        for spef, netlist, top in arguments.spef:
+            try:
+                read = opensta_spef(spef, netlist, top, lib)
+                print(f"{spef}: OpenSTA read it with {netlist} over {lib.name} with no warning ({read['nets']} nets)")
+            except ViewError as error:
+                print(f"{spef}: {error}")
+                failed += 1
+    if not arguments.libs and not arguments.spef:
+        print("views: nothing to read")
+        return 1
     return 1 if failed else 0
 
 

@@ -100,3 +100,37 @@ def test_page_with_a_garbled_drive_record_fails(tmp_path):
     del record["gates"]["check_points"]
     with pytest.raises(KeyError):
         results.render(summary(kit_table=False), {"figures": {}}, tmp_path, None, "ci", drive=[record])
+
+
+def net_records():
+    return [{"spef": spef, "nets": nets, "failed": 0, "coupling_nets": coupling,
+             "largest_elmore": {"elmore_ps": elmore}}
+            for spef, nets, coupling, elmore in (("tests/cases/fanout_tree.spef", 1, 0, "43.1"),
+                                                 ("tests/fixtures/flow_counter/counter.spef", 56, 36, "3.59"))]
+
+
+def net_figures():
+    figures = {}
+    for case, base in (("fanout", 0.1), ("fixture", 0.2)):
+        for number, figure in enumerate(("elmore", "moments", "pi_opensta")):
+            figures[f"spec.net_{case}_{figure}"] = base + number * 0.01
+    return figures
+
+
+def test_page_gives_net_figures(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    text = results.render(summary(), {"figures": net_figures()}, tmp_path, None, "ci", nets=net_records())
+    assert "## 2. Nets" in text and "## 3. Sign-off" in text and "## 4. CI time" in text
+    assert "| fixture | tests/fixtures/flow_counter/counter.spef | 56 | 0 | 36 | 3.59 | 0.2% | 0.21% | 0.22% |" in text
+
+
+@pytest.mark.parametrize("missing", ["record", "figure"])
+def test_page_without_a_net_figure_fails(tmp_path, missing):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    records, figures = net_records(), net_figures()
+    if missing == "record":
+        records = records[:1]
+    else:
+        del figures["spec.net_fixture_pi_opensta"]
+    with pytest.raises(KeyError):
+        results.render(summary(), {"figures": figures}, tmp_path, None, "ci", nets=records)

@@ -5,11 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from isowave.views import ViewError, opensta_read, yosys_map
+import os
+
+from isowave.views import ViewError, opensta_read, opensta_spef, yosys_map
 
 CASES = Path(__file__).resolve().parent / "cases"
 MINIMAL = CASES / "minimal_inv_buf.lib"
 DESIGN = CASES / "inv_buf.v"
+FANOUT_SPEF = CASES / "fanout_tree.spef"
+FANOUT_NETLIST = CASES / "fanout_tree.v"
+KIT_TYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 INVERTER = "sg13g2_inv_1"
 BUFFER = "sg13g2_buf_1"
 
@@ -120,3 +125,29 @@ def test_missing_design_fails(tmp_path):
 def test_missing_library_fails_mapping(tmp_path):
     with pytest.raises(ViewError, match="not found"):
         yosys_map(tmp_path / "absent.lib", DESIGN, "inv_buf")
+
+
+# ------------------------------------------------------------------------------
+# SPEF reads
+# ------------------------------------------------------------------------------
+
+def test_fanout_spef_reads_clean():
+    assert opensta_spef(FANOUT_SPEF, FANOUT_NETLIST, "fanout_tree", KIT_TYP)["nets"] == 18
+
+
+def test_spef_pin_missing_from_netlist_warns(tmp_path):
+    text = FANOUT_SPEF.read_text()
+    assert text.count(":A I *D sg13g2_inv_2") >= 1
+    spef = write(tmp_path, text.replace(":A I *D sg13g2_inv_2", ":Q I *D sg13g2_inv_2", 1), "bad.spef")
+    with pytest.raises(ViewError, match="Warning|warning"):
+        opensta_spef(spef, FANOUT_NETLIST, "fanout_tree", KIT_TYP)
+
+
+def test_spef_with_unknown_top_fails(tmp_path):
+    with pytest.raises(ViewError):
+        opensta_spef(FANOUT_SPEF, FANOUT_NETLIST, "no_such_top", KIT_TYP)
+
+
+def test_missing_spef_fails(tmp_path):
+    with pytest.raises(ViewError, match="not found"):
+        opensta_spef(tmp_path / "none.spef", FANOUT_NETLIST, "fanout_tree", KIT_TYP)

@@ -13,7 +13,7 @@ characterises the cells of `cells.txt` at every corner:
     make
 
 `make` also builds the drive macromodels of sg13g2_inv_2 and sg13g2_buf_8 at every corner (`make
-drive` alone). The second command installs the same packages and runs the tests:
+drive` alone) and checks and reduces the nets of the SPEF cases (`make net` alone). The second command installs the same packages and runs the tests:
 
     make test
 
@@ -22,11 +22,12 @@ drive` alone). The second command installs the same packages and runs the tests:
 `make JOBS=2` holds it to two. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The
 machine's default PDK is another kit, so isowave always runs ngspice with `PDK=ihp-sg13g2`.
 
-The command itself is `isowave`, with four subcommands. `ecsm` and `drive` are built. `net` and
-`correlate` exit with code 2 and the line "not built yet". `isowave --version` prints the version.
+The command itself is `isowave`, with four subcommands. `ecsm`, `drive` and `net` are built.
+`correlate` exits with code 2 and the line "not built yet". `isowave --version` prints the version.
 
     isowave ecsm cells.txt --corner hot125 -o lib/
     isowave drive sg13g2_buf_8 --corner hot125
+    isowave net tests/cases/fanout_tree.spef --check --reduce pi
 
 The options of `ecsm` are listed below. All but `-o` are shared by every subcommand.
 
@@ -68,6 +69,16 @@ worst figure, and it exits with 1. `python3 -m isowave.drive.subckt CELL.json` w
 from its values. A sample, models/drive/sg13g2_buf_8_hot125.sp, is committed. It
 was written by `isowave drive sg13g2_buf_8 --corner hot125`, as its first line says.
 
+`isowave net FILE.spef --check --reduce pi` checks every net of a SPEF and reduces each net that
+passes to a pi model. `--liberty FILE` adds each sink's pin capacitance, with `--netlist FILE.v`
+naming the instances' cells where the SPEF has no `*D`, and `--pin-cap` choosing which capacitance
+of the Liberty (default `capacitance`). The check report, the Elmore delay of every sink and the pi
+values go to `build/reports/net/STEM/` (check.csv, elmore.csv, pi.csv, summary.json), and the pi
+models to `build/net/STEM/pi.json` and `pi.sp`. A SPEF that does not parse exits with 2 and its line
+number. A net that fails a check is marked in the report and the command exits with 1. `make net`
+runs it on tests/cases/fanout_tree.spef and on the extracted fixture, with the kit's typ25 Liberty.
+The method is described in doc/method.md, section 7.
+
 A cached result is used only when its stored digest and fields check out. Any other record is
 simulated again, with one line on stderr naming its file.
 
@@ -94,16 +105,18 @@ part of this repository. Only a run whose last line reads SIGNOFF PASS is signed
 
 The configuration is signoff/isowave.toml. It includes the locked limits, names each corner's
 written library, and adds the project's own check-point benches for the Liberty tables and for the
-drive macromodels, and the planted fault of the buf_8 drive model. Parts of the plan that are not
+drive macromodels, the net bench, and the planted fault of the buf_8 drive model. Parts of the plan that are not
 built yet stand in signoff/pending, one row each. CI prints that list and fails if a row there
 names an accuracy gate.
 
 ## 4. CI
 
-`.ci/run` installs the packages, runs `make test`, characterises afresh (`make lib` and then `make
-drive`), runs the sign-off whole, prints signoff/pending, and reads every written Liberty in OpenSTA
-(any warning fails) and in Yosys, which maps tests/cases/inv_buf.v onto it. A drive model that
-misses its gates fails CI after the sign-off has run. CI must end within 60 minutes on two cores.
+`.ci/run` installs the packages, runs `make test`, characterises afresh (`make lib`, `make drive`
+and `make net`), runs the sign-off whole, prints signoff/pending, and reads every written Liberty in
+OpenSTA (any warning fails) and in Yosys, which maps tests/cases/inv_buf.v onto it. It also reads
+tests/cases/fanout_tree.spef and the fixture SPEF in OpenSTA with their netlists and the kit's typ25
+Liberty (`make views`). A drive model that misses its gates, or a net of the cases that fails its
+checks, fails CI after the sign-off has run. CI must end within 60 minutes on two cores.
 
 ## 5. Packages
 

@@ -127,3 +127,63 @@ The model is checked against the transistor netlist at every check point of the 
 sweep, and the reflection agrees with `.ac` and the DC slope within 2%. A model that misses is not
 written. The sign-off repeats the check-point comparison against fresh transistor runs, and its
 planted fault writes buf_8's output capacitance 1000 times too large.
+
+## 7. Nets
+
+`isowave net FILE.spef --check --reduce pi` reads a SPEF after IEEE 1481 (header units, `*NAME_MAP`,
+`*PORTS`, and each `*D_NET` with its `*CONN`, `*CAP` and `*RES`). A node of `*CAP` or `*RES` must be
+a connection of its net, a `*N` node or an internal node named after the net. A coupling capacitor
+may name a node of another net as its second node. A file that does not parse stops the command
+with its line number, and nothing is written.
+
+Each net is checked, and every net appears in the report, pass or fail. The checks are listed
+below.
+
+| check | fails when |
+|---|---|
+| drivers | no instance output or top input port drives the net, or more than one does |
+| reach | a node cannot be reached from the driver through resistors |
+| dangling | a node has no resistor, or one resistor and no pin |
+| values | a resistor is zero, negative or joins a node to itself, or a capacitor is negative |
+| sink pin capacitance | with `--liberty`, a sink's cell or pin is not found |
+
+Totals are reported per net: ground capacitance, coupling capacitance (summed apart, and grounded
+in the total and in the moments), total resistance and the `*D_NET` figure. A net that fails is
+marked in build/reports/net/STEM/check.csv, gets no moment, and makes the command exit with 1 after
+the reports are written.
+
+For a net that passes, the driver node is held at the source and the conductance matrix G of the
+other nodes is formed. C is the grounded capacitance of each node, with the sink's pin capacitance
+added when a Liberty is given (`--pin-cap` picks `capacitance`, the rise or fall value, or the upper
+end of its range, which is what OpenSTA uses for a maximum delay). The node voltages of a unit step
+have the moments v1 = -G⁻¹C1 and v2 = -G⁻¹Cv1. The Elmore delay of a sink is its entry of
+m1 = G⁻¹C1, which is exact for a tree and defined for a mesh. The driving-point admittance
+Y(s) = y1 s + y2 s² + y3 s³ has y1 = ΣC, y2 = ΣC·v1 and y3 = ΣC·v2. A matrix with a condition
+number over 10¹² or any value that is not finite stops the net before a moment is taken.
+
+The pi model has C1 at the driver, R, and C2 at the far end, with C2 = y2²/y3, C1 = y1 - C2 and
+R = -y3²/y2³. It is written for every net that passes to build/net/STEM/pi.json and, as one
+subcircuit a net with the driver node as its port, to build/net/STEM/pi.sp. OpenSTA prints the same
+model with the names exchanged (its C2 is the near capacitor).
+
+Per-unit wire values come from the kit's own files, and `python -m isowave.net.perunit` lists them
+with their file, layer and line. The technology LEF gives RPERSQ, CPERSQDIST and EDGECAPACITANCE
+for each routing layer. The ITF gives RPSQ, which is lower than the LEF's RPERSQ on every metal
+(Metal2 0.088 against 0.103 ohm per square). tests/cases/fanout_tree.py writes the fanout_tree case
+from the LEF values and names each one in the SPEF's header. The case has one net driven by
+sg13g2_mux2_1, a Metal3 trunk of 60 um, short Metal2 branches to an input of each of the six cells of
+the first release, and a 1200 um Metal2 branch to a further sg13g2_inv_2 for the planted pi fault.
+
+The sign-off's net bench (`python3 -m isowave.net.bench`) compares each figure with a second
+computation on the fanout_tree case and on the extracted fixture of tests/fixtures/flow_counter.
+The pin capacitance is that of the kit's typ25 Liberty. Its comparisons are listed below.
+
+| figure | second computation | bound |
+|---|---|---|
+| Elmore delay | integral of v(driver) - v(sink) in an ngspice transient, the driver ramped to 1 V, run until every sink is within 1 µV | 1% |
+| y1, y2, y3 of the recursion and of the pi model | fit to the net's `.ac` admittance (15 digits): Im(Y)/ω and Re(Y)/ω² as polynomials in ω², fitted over ωτ from 10⁻³ to 0.3 with τ from a first fit at low frequency, and the real part weighted by ω | 2% |
+| C1, R, C2 | `report_dcalc` of OpenSTA on the driver's arc, both output edges, with the rise or fall range's upper end as pin capacitance | 2% |
+| totals, Elmore and moments | hand calculation of tests/cases/three_rc.spef | 0.001% |
+
+The same bench writes the fanout_tree net's pi model with C1 and C2 exchanged, and with R doubled.
+Each must miss both 2% bounds, and the bench prints by how much.
