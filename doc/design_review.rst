@@ -65,7 +65,11 @@ and stands on the open-items list (signoff/pending) until then.
      - A low-frequency pi check cannot see R or the near and far split.
      - serious
      - y1, y2 and y3 against the full net's ``.ac`` moments and OpenSTA's reduction.
-     - net issue (4); open item brief:net
+     - spec rows net_fanout_moments, net_fixture_moments, net_fanout_pi_opensta and
+       net_fixture_pi_opensta (2%), and net_swap_seen_* and net_double_r_seen_*, which hold the
+       exchanged and the doubled-R model past both bounds; [[fault]] pi_capacitor_swap;
+       tests/test_net.py::test_swapped_and_doubled_pi_are_seen, test_two_percent_edge and
+       test_fit_matches_moments
    * - R7
      - A cell left out of the library breaks correlate.
      - serious
@@ -119,12 +123,14 @@ and stands on the open-items list (signoff/pending) until then.
      - A cap-only node makes the conductance matrix singular.
      - minor
      - Failed nets are skipped by the reduction and non-finite values fail.
-     - net issue (4); open item brief:net
+     - tests/test_net.py::test_dangling_node_fails_and_has_no_moments (a cap-only node) and
+       test_no_moments_on_a_bad_system (a near-singular and a non-finite matrix)
    * - M3
      - One undriven net wiped out the whole check report.
      - minor
      - Every net is reported.
-     - net issue (4); open item brief:net
+     - tests/test_net.py::test_every_net_reported_and_failure_exits_one (an undriven net between
+       two good ones) and test_counter_fixture_through_the_command
    * - M4
      - A stop time taken from a grid neighbour does not exist on a cold cache.
      - minor

@@ -175,14 +175,18 @@ def test_error_line_names_the_command(capsys, folders):
 # Commands not built yet
 # ------------------------------------------------------------------------------
 
+def test_not_built_yet(capsys, folders):
+    result = cli.main(["correlate", "sg13g2_buf_8", "top.spef", "--build", str(folders[1] / "build")])
+    refused(capsys, folders, result, "not built yet")
+
+
 @pytest.mark.parametrize("arguments", [
     ["net", "top.spef", "--check"],
     ["net", "top.spef", "--reduce", "pi"],
-    ["correlate", "sg13g2_buf_8", "top.spef"],
 ])
-def test_not_built_yet(capsys, folders, arguments):
+def test_net_without_its_spef_is_refused(capsys, folders, arguments):
     result = cli.main(arguments + ["--build", str(folders[1] / "build")])
-    refused(capsys, folders, result, "not built yet")
+    refused(capsys, folders, result, "file not found")
 
 
 def test_version(capsys):

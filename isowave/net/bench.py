@@ -62,6 +62,9 @@ def _elements(net, pin_caps, driver_node="drv"):
     for node, farads in sorted(rc.node_caps(net, pin_caps).items(), key=lambda item: names[item[0]]):
         if farads > 0.0:
             lines.append(f"C{names[node]} {names[node]} 0 {farads:.12e}")
+    for number, (node, other, farads, _) in enumerate(net.floating_caps()):
+        if farads > 0.0:
+            lines.append(f"Cfloat{number} {names[node]} {names[other]} {farads:.12e}")
     return names, lines
 
 
@@ -217,8 +220,11 @@ def driver_arcs(parsed, checks, instances, related):
 # ------------------------------------------------------------------------------
 
 def pi_difference(pi, reference):
+    """Worst of C1, R and C2; a capacitor of zero in the reference is judged against the total."""
     near, r, far = reference
-    return max(_pct(pi.c1, near), _pct(pi.r, r), _pct(pi.c2, far))
+    total = near + far
+    return max(_pct(pi.c1, near) if near else 100.0 * abs(pi.c1) / total, _pct(pi.r, r),
+               _pct(pi.c2, far) if far else 100.0 * abs(pi.c2) / total)
 
 
 def moment_difference(values, fitted):
@@ -346,7 +352,7 @@ def main(argv=None):
                     worst[key] = worst.get(key, 0) + value
         if fault_label and f"{fault_label}_swap_moment_difference_pct" not in figures:
             raise InputError(f"fault net {arguments.fault_net} was not run")
-    except (InputError, spef.SpefError, rc.MomentError, RuntimeError, ValueError) as error:
+    except (InputError, spef.SpefError, rc.MomentError, RuntimeError, ValueError, ZeroDivisionError) as error:
         sys.stderr.write(f"net bench: {error}\n")
         return 1
     for key, value in {**figures, **worst}.items():

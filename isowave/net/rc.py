@@ -126,12 +126,14 @@ class Moments:
 
 
 def node_caps(net, pin_caps=None):
-    """Grounded capacitance per node: ground, coupling and pin capacitance."""
+    """Grounded capacitance per node: ground, coupling to other nets and pin capacitance."""
+    floating = {(node, other) for node, other, _, _ in net.floating_caps()}
     caps = defaultdict(float)
     for node, value, _ in net.ground_caps:
         caps[node] += value
-    for node, _, value, _ in net.coupling_caps:
-        caps[node] += value
+    for node, other, value, _ in net.coupling_caps:
+        if (node, other) not in floating:
+            caps[node] += value
     for node, value in (pin_caps or {}).items():
         caps[node] += value
     return caps
@@ -140,45 +142,55 @@ def node_caps(net, pin_caps=None):
 def moments(net, pin_caps=None):
     """y1, y2, y3 of the driving-point admittance and m1 = G^-1 C 1 at each sink.
 
-    The net must have passed check(); pin_caps adds a capacitance per node.
+    The net must pass check(); pin_caps adds a capacitance per node. A coupling
+    capacitor between two nodes of the same net stays floating.
     """
     result = check(net)
     if not result.ok:
         raise MomentError(f"net {net.name} failed its checks: {'; '.join(result.failures)}")
     driver = result.drivers[0]
-    caps = node_caps(net, pin_caps)
-    others = [n for n in net.nodes() if n != driver]
-    if not others:
-        return Moments(net.name, driver, caps[driver], 0.0, 0.0, {}, 0.0)
+    nodes = [driver] + [n for n in net.nodes() if n != driver]
+    index = {n: i for i, n in enumerate(nodes)}
+    size = len(nodes)
 
-    index = {n: i for i, n in enumerate(others)}
-    size = len(others)
+    # full matrices, the driver in row 0
     conductance = np.zeros((size, size))
     for a, b, ohms, _ in net.resistors:
         g = 1.0 / ohms
-        for node, other in ((a, b), (b, a)):
-            if node in index:
-                conductance[index[node], index[node]] += g
-                if other in index:
-                    conductance[index[node], index[other]] -= g
-    capacitance = np.array([caps[n] for n in others])
-    values = np.concatenate([conductance.ravel(), capacitance])
-    if not np.all(np.isfinite(values)):
+        i, j = index[a], index[b]
+        conductance[i, i] += g
+        conductance[j, j] += g
+        conductance[i, j] -= g
+        conductance[j, i] -= g
+    capacitance = np.zeros((size, size))
+    for node, farads in node_caps(net, pin_caps).items():
+        capacitance[index[node], index[node]] += farads
+    for node, other, farads, _ in net.floating_caps():
+        i, j = index[node], index[other]
+        capacitance[i, i] += farads
+        capacitance[j, j] += farads
+        capacitance[i, j] -= farads
+        capacitance[j, i] -= farads
+    if not np.all(np.isfinite(conductance)) or not np.all(np.isfinite(capacitance)):
         raise MomentError(f"net {net.name}: non-finite conductance or capacitance")
-    condition = np.linalg.cond(conductance)
+    y1 = float(capacitance.sum())
+    if size == 1:
+        return Moments(net.name, driver, y1, 0.0, 0.0, {}, 0.0)
+
+    reduced = conductance[1:, 1:]
+    condition = np.linalg.cond(reduced)
     if not math.isfinite(condition) or condition > CONDITION_LIMIT:
         raise MomentError(f"net {net.name}: conductance matrix is singular (condition {condition:.3g})")
 
-    # recursion: v1 = -G^-1 C 1, v2 = -G^-1 C v1
-    first = np.linalg.solve(conductance, capacitance)
-    second = np.linalg.solve(conductance, capacitance * first)
-    inverse_diagonal = np.diag(np.linalg.inv(conductance))
-    y1 = caps[driver] + capacitance.sum()
-    y2 = -float(capacitance @ first)
-    y3 = float(capacitance @ second)
-    bound = float(inverse_diagonal @ capacitance)
+    # recursion with the driver held: G v1 = -C 1, G v2 = -C v1
+    ones = np.ones(size)
+    first = np.concatenate([[0.0], -np.linalg.solve(reduced, (capacitance @ ones)[1:])])
+    second = np.concatenate([[0.0], -np.linalg.solve(reduced, (capacitance @ first)[1:])])
+    y2 = float(ones @ capacitance @ first)
+    y3 = float(ones @ capacitance @ second)
+    bound = float(np.trace(np.linalg.solve(reduced, capacitance[1:, 1:])))
     for value in (y1, y2, y3, bound, *first):
         if not math.isfinite(value):
             raise MomentError(f"net {net.name}: a moment is not finite")
-    elmore = {n: float(first[index[n]]) for n in result.sinks}
-    return Moments(net.name, driver, float(y1), y2, y3, elmore, bound)
+    elmore = {n: float(-first[index[n]]) for n in result.sinks}
+    return Moments(net.name, driver, y1, y2, y3, elmore, bound)

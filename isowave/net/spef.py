@@ -61,6 +61,11 @@ class Net:
             seen.setdefault(b)
         return list(seen)
 
+    def floating_caps(self):
+        """Coupling capacitors whose both nodes are in this net."""
+        nodes = set(self.nodes())
+        return [entry for entry in self.coupling_caps if entry[1] in nodes]
+
 
 @dataclass
 class Spef:
@@ -88,6 +93,7 @@ TOKEN = re.compile(r'"[^"]*"|\S+')
 
 def _lines(text):
     """Each line's tokens with its number, comments removed."""
+    text = re.sub(r"/\*.*?\*/", lambda block: "\n" * block.group(0).count("\n") + " ", text, flags=re.S)
     for number, line in enumerate(text.splitlines(), 1):
         line = line.split("//", 1)[0]
         tokens = TOKEN.findall(line)
