@@ -2,7 +2,6 @@
 # test_fanout_case.py  The fanout_tree SPEF case and its OpenSTA read
 # ------------------------------------------------------------------------------
 import os
-import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -14,7 +13,6 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases"
 GENERATOR = CASES / "fanout_tree.py"
 SPEF = CASES / "fanout_tree.spef"
-SCRIPT = CASES / "fanout_tree_read.tcl"
 
 # Metal2 RPERSQ 0.103 ohm/sq (sg13g2_tech.lef line 136) and WIDTH 0.20 um (line 118)
 METAL2_RPERSQ = 0.103
@@ -72,14 +70,3 @@ def test_far_branch_resistance():
     assert len(neighbours[node]) == 8
     assert resistance == pytest.approx(METAL2_RPERSQ * FAR_LENGTH / METAL2_WIDTH, rel=1e-6)   # 618 ohm
 
-
-def test_opensta_reads_without_complaint():
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
-    result = subprocess.run([sta, "-no_init", "-exit", str(SCRIPT)], cwd=REPOSITORY,
-                            env=environment(), capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    complaints = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    assert result.returncode == 0, output
-    assert not complaints, "\n".join(complaints)
-    assert "Pi model C2=" in output

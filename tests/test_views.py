@@ -135,6 +135,12 @@ def test_fanout_spef_reads_clean():
     assert opensta_spef(FANOUT_SPEF, FANOUT_NETLIST, "fanout_tree", KIT_TYP)["nets"] == 18
 
 
+def test_fixture_spef_reads_clean():
+    fixture = CASES.parent / "fixtures" / "flow_counter"
+    read = opensta_spef(fixture / "counter.spef", fixture / "counter_routed.v", "counter", KIT_TYP)
+    assert read["nets"] == 56
+
+
 def test_spef_pin_missing_from_netlist_warns(tmp_path):
     text = FANOUT_SPEF.read_text()
     assert text.count(":A I *D sg13g2_inv_2") >= 1
