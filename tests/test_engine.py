@@ -216,7 +216,7 @@ def test_log_error_fails_although_ngspice_exits_zero(kit, bench, states, tmp_pat
         engine.run([point])
     assert engine.store.get(point.key) is None
 
-    # Run the same folder again by hand: ngspice exits 0 and the data file
+    # Run the same folder again outside the engine: ngspice exits 0 and the data file
     # reads cleanly, so the log line is all that reports the problem.
     folder = Path(str(failure.value).split(":")[0]).parent
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),

@@ -242,7 +242,7 @@ def test_name_map_reference_not_in_map():
 
 def test_block_comments():
     text = spef_text(GOOD_NET.replace("1 s:A 10", "1 s:A 10 /* pin */") + "*END\n")
-    parsed = spef.parse(text.replace("*T_UNIT", "/* written by hand,\n   not by a tool */\n*T_UNIT"))
+    parsed = spef.parse(text.replace("*T_UNIT", "/* a block comment\n   over two lines */\n*T_UNIT"))
     assert parsed.nets[0].ground_caps[0][1] == pytest.approx(10 * FF)
 
 
@@ -657,6 +657,20 @@ def test_step_response_gives_hand_elmore(tmp_path):
     simulated = bench.step_moments(tmp_path, net, {}, rc.moments(net))
     assert simulated["near:A"] == pytest.approx(10e-12, rel=1e-3)
     assert simulated["far:A"] == pytest.approx(15e-12, rel=1e-3)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("windows, settles", [(30.0, True), (0.3, False)])
+def test_step_that_stops_early_is_refused(tmp_path, windows, settles):
+    # the run lasts 30 time bounds; a bound 100 times too small stops it at 0.3
+    net = spef.read(CASES / "three_rc.spef").nets[0]
+    moments = rc.moments(net)
+    short = replace(moments, time_bound=moments.time_bound * windows / 30.0)
+    if settles:
+        assert bench.step_moments(tmp_path, net, {}, short)["far:A"] == pytest.approx(15e-12, rel=1e-3)
+    else:
+        with pytest.raises(RuntimeError, match="not settled"):
+            bench.step_moments(tmp_path, net, {}, short)
 
 
 # ------------------------------------------------------------------------------

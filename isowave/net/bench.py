@@ -92,7 +92,7 @@ def step_moments(folder, net, pin_caps, moments):
     """Integral of v(driver) - v(sink) over a ramp at the driver, per sink."""
     names, lines = _elements(net, pin_caps)
     sinks = list(moments.elmore)
-    fastest = min(moments.elmore.values())
+    fastest = max(min(moments.elmore.values()), 1e-3 * moments.time_bound)
     rise = fastest / 5.0
     stop = rise + 30.0 * moments.time_bound
     vectors = " ".join(["v(drv)"] + [f"v({names[s]})" for s in sinks])

@@ -70,7 +70,8 @@ from its values. A sample, models/drive/sg13g2_buf_8_hot125.sp, is committed. It
 was written by `isowave drive sg13g2_buf_8 --corner hot125`, as its first line says.
 
 `isowave net FILE.spef --check --reduce pi` checks every net of a SPEF and reduces each net that
-passes to a pi model. `--liberty FILE` adds each sink's pin capacitance, with `--netlist FILE.v`
+passes to a pi model. The checks run whether or not `--check` is given, because the reduction
+needs them. `--liberty FILE` adds each sink's pin capacitance, with `--netlist FILE.v`
 naming the instances' cells where the SPEF has no `*D`, and `--pin-cap` choosing which capacitance
 of the Liberty (default `capacitance`). The check report, the Elmore delay of every sink and the pi
 values go to `build/reports/net/STEM/` (check.csv, elmore.csv, pi.csv, summary.json), and the pi
