@@ -37,15 +37,19 @@ def _relative(path, pdk_root):
         return str(path)
 
 
-def lef_values(path, pdk_root="/"):
-    """RPERSQ, CPERSQDIST and EDGECAPACITANCE of every routing layer."""
+def _numbered_lines(path, what, pdk_root):
     path = Path(path)
     if not path.is_file():
-        raise InputError(f"technology LEF {path} not found")
-    source = _relative(path, pdk_root)
+        raise InputError(f"{what} {path} not found")
+    return _relative(path, pdk_root), enumerate(path.read_text().splitlines(), 1)
+
+
+def lef_values(path, pdk_root="/"):
+    """RPERSQ, CPERSQDIST and EDGECAPACITANCE of every routing layer."""
+    source, lines = _numbered_lines(path, "technology LEF", pdk_root)
     values = []
     layer = kind = None
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in lines:
         words = line.split("#", 1)[0].replace(";", " ").split()
         if not words:
             continue
@@ -79,12 +83,9 @@ CONDUCTOR = re.compile(r"^\s*CONDUCTOR\s+(\S+)\s*\{([^}]*)\}")
 
 def itf_values(path, pdk_root="/"):
     """RPSQ of every conductor of the ITF."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"ITF {path} not found")
-    source = _relative(path, pdk_root)
+    source, lines = _numbered_lines(path, "ITF", pdk_root)
     values = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in lines:
         match = CONDUCTOR.match(line)
         if not match:
             continue
