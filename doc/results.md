@@ -3,7 +3,7 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-20 at commit c59d662 by `make lib`
+The figures below were made on 2026-12-20 at commit 41e2911 by `make lib`
 (`isowave ecsm cells.txt -o build/lib`) and `signoff run signoff/isowave.toml`.
 The worst check-point error is the largest error of a delay or slew table against
 ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.
@@ -56,7 +56,20 @@ every check point of the shipped grid, delay and slew, as a share of 5% or 2 ps.
 | sg13g2_buf_8 | hot150 | 196 / 316 | 7.29 / 7.96 | 2.70 / 3.13 | 0.001 / 1.84 | 0.742 | 0.51% | +2.84% (+4.19 ps), slew A:fall>X:fall:- | 57% |
 | sg13g2_inv_2 | hot150 | 1264 / 785 | 2.40 / 2.01 | 0.57 / 0.66 | 1.38 / 0.808 | 0.856 | 0.51% | +2.45% (+0.77 ps), slew A:rise>Y:fall:- | 38% |
 
-## 3. Sign-off
+## 3. Nets
+
+The net figures were made by `make net` (`isowave net SPEF --check --reduce pi` with the
+kit's typ25 Liberty for the sink pin capacitance) and by the sign-off's net bench in the same
+run. The Elmore error is the worst sink against the first moment of an ngspice step response.
+The moment difference is the worst of y1, y2 and y3 against a fit to the net's `.ac`
+admittance, and the OpenSTA difference the worst of C1, R and C2 against report_dcalc.
+
+| case | SPEF | nets | failed | with coupling | largest Elmore (ps) | Elmore error | moment difference | OpenSTA difference |
+|---|---|---|---|---|---|---|---|---|
+| fanout | tests/cases/fanout_tree.spef | 1 | 0 | 0 | 43.1245 | 7.4e-05% | 0.0003% | 8.2e-06% |
+| fixture | tests/fixtures/flow_counter/counter.spef | 56 | 0 | 36 | 3.59419 | 0.00017% | 0.00058% | 0.041% |
+
+## 4. Sign-off
 
 The sign-off's verdict was PASS. Its corner medians against the kit's
 tables and the worst use of bound of the project's check-point benches are listed below.
@@ -66,20 +79,36 @@ tables and the worst use of bound of the project's check-point benches are liste
 | kit_median_error_cold_m40_plain_pct | 6.502 |
 | kit_median_error_hot125_plain_pct | 5.965 |
 | kit_median_error_typ25_plain_pct | 6.706 |
-| spec.buf_8_check_points | 92.354 |
-| spec.buf_8_checked | 1112.000 |
-| spec.buf_8_drive_check_points | 59.023 |
-| spec.buf_8_drive_checked | 480.000 |
-| spec.buf_8_drive_dc_fit | 0.518 |
+| spec.buf_8_check_points | 92.35 |
+| spec.buf_8_checked | 1112 |
+| spec.buf_8_drive_check_points | 59.02 |
+| spec.buf_8_drive_checked | 480 |
+| spec.buf_8_drive_dc_fit | 0.5184 |
 | spec.buf_8_drive_network | 1.126 |
-| spec.inv_2_check_points | 66.080 |
-| spec.inv_2_checked | 2464.000 |
-| spec.inv_2_drive_check_points | 38.418 |
-| spec.inv_2_drive_checked | 480.000 |
-| spec.inv_2_drive_dc_fit | 0.510 |
-| spec.inv_2_drive_network | 1.830 |
+| spec.inv_2_check_points | 66.08 |
+| spec.inv_2_checked | 2464 |
+| spec.inv_2_drive_check_points | 38.42 |
+| spec.inv_2_drive_checked | 480 |
+| spec.inv_2_drive_dc_fit | 0.5102 |
+| spec.inv_2_drive_network | 1.83 |
+| spec.net_double_r_seen_moments | 300 |
+| spec.net_double_r_seen_opensta | 100 |
+| spec.net_elmore_sinks | 121 |
+| spec.net_failed | 0 |
+| spec.net_fanout_elmore | 7.43e-05 |
+| spec.net_fanout_moments | 0.0002976 |
+| spec.net_fanout_pi_opensta | 8.226e-06 |
+| spec.net_fixture_elmore | 0.0001697 |
+| spec.net_fixture_moments | 0.0005762 |
+| spec.net_fixture_nets | 56 |
+| spec.net_fixture_pi_opensta | 0.04055 |
+| spec.net_hand | 4.401e-14 |
+| spec.net_sta_compared | 108 |
+| spec.net_sta_missing | 0 |
+| spec.net_swap_seen_moments | 90.33 |
+| spec.net_swap_seen_opensta | 117.9 |
 
-## 4. CI time
+## 5. CI time
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 31.6 minutes of wall time.
-From the file times of that run: install and tests 2.2 minutes, make lib 7.1, make drive 7.3 (inv_2 2.0, buf_8 5.4), and the sign-off with its planted fault 14.9.
+`taskset -c 2,3 bash .ci/run` on a clean clone with an empty HOME took 45.6 minutes of wall time.
+A second clean-clone CI, of the earlier commit ca99385, ran on cores 0 and 1 during the first 34 minutes of this run and ended green in 2672 s, so both ran slower than on an idle machine (31.6 minutes at c59d662). From the file times of this run: install and tests 3.5 minutes, make lib 10.5, make drive 10.3, make net 0.1, and the sign-off with its two planted faults, then the OpenSTA and Yosys reads, 21.2.
