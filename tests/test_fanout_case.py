@@ -21,7 +21,7 @@ FAR_LENGTH    = 1200.0
 
 
 def environment():
-    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ["PDK_ROOT"])
 
 
 def sections(path):

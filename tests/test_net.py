@@ -20,7 +20,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases"
 NET_CASES = CASES / "net"
 COUNTER = REPOSITORY / "tests" / "fixtures" / "flow_counter"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 LIBERTY = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 UNITS = {"T_UNIT": "1 PS", "C_UNIT": "1 FF", "R_UNIT": "1 OHM"}

@@ -14,7 +14,7 @@ MINIMAL = CASES / "minimal_inv_buf.lib"
 DESIGN = CASES / "inv_buf.v"
 FANOUT_SPEF = CASES / "fanout_tree.spef"
 FANOUT_NETLIST = CASES / "fanout_tree.v"
-KIT_TYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_TYP = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 INVERTER = "sg13g2_inv_1"
 BUFFER = "sg13g2_buf_1"
 

@@ -13,10 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import LIMITS_FILE, InputError, Kit, _unit_scale, read_limits
+from ..spice.run import LOG_FAILURE
 from . import loads, rc, reduce, spef
 
-ELMORE_BOUND_PCT = 1.0
-MOMENT_BOUND_PCT = 2.0
 SETTLED = 1e-6              # largest |1 - v| at the end of a step run
 FIT_FIRST = 1e-3            # omega * R_total * C_total of the first moment fit
 FIT_LOW = 1e-3              # omega * tau of the final fit, lower end
@@ -49,12 +48,11 @@ def _pct(value, reference):
 # ngspice runs of the full net
 # ------------------------------------------------------------------------------
 
-def _elements(net, pin_caps, driver_node="drv"):
-    """Resistors and grounded capacitors with SPICE node names."""
+def _elements(net, pin_caps, driver, driver_node="drv"):
+    """Resistors and capacitors with SPICE node names."""
     names = {}
     for number, node in enumerate(net.nodes()):
         names[node] = f"n{number}"
-    driver = rc.check(net).drivers[0]
     names[driver] = driver_node
     lines = [f"* net {net.name}"]
     for number, (a, b, ohms, _) in enumerate(net.resistors):
@@ -77,7 +75,7 @@ def _ngspice(folder, name, deck):
                           env=environment)
     log = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+    if done.returncode != 0 or LOG_FAILURE.search(log):
         raise RuntimeError(f"ngspice failed on {path}")
 
 
@@ -90,7 +88,7 @@ def _columns(path, expected):
 
 def step_moments(folder, net, pin_caps, moments):
     """Integral of v(driver) - v(sink) over a ramp at the driver, per sink."""
-    names, lines = _elements(net, pin_caps)
+    names, lines = _elements(net, pin_caps, moments.driver)
     sinks = list(moments.elmore)
     fastest = max(min(moments.elmore.values()), 1e-3 * moments.time_bound)
     rise = fastest / 5.0
@@ -136,7 +134,7 @@ def fit_admittance(omega, admittance, total_time):
 
 
 def ac_moments(folder, net, pin_caps, check):
-    names, lines = _elements(net, pin_caps)
+    names, lines = _elements(net, pin_caps, check.drivers[0])
     total_time = check.total_res * (check.total_cap + sum(pin_caps.values()))
     start, stop = 1e-6 / (2 * math.pi * total_time), 10.0 / (2 * math.pi * total_time)
     deck = "\n".join([f"admittance of net {net.name}", *lines, "Vdrive drv 0 DC 0 AC 1",
@@ -240,7 +238,7 @@ def run_case(label, spef_path, netlist, liberty, library, folder, fault_net=None
 
     # Elmore and moments against ngspice, with rising-edge pin capacitance
     elmore_errors, moment_errors, lumped = [], [], 0
-    models = {}
+    rising = {}
     for number, net in enumerate(parsed.nets):
         check = checks[net.name]
         if not check.ok:
@@ -248,9 +246,9 @@ def run_case(label, spef_path, netlist, liberty, library, folder, fault_net=None
         pin_caps, missing = loads.sink_caps(net, check, caps, instances, "rise_max")
         if missing:
             raise InputError(f"net {net.name}: {'; '.join(missing)}")
-        moments = rc.moments(net, pin_caps)
+        moments = rc.moments(net, pin_caps, check)
         pi = reduce.pi_model(net.name, moments.y1, moments.y2, moments.y3)
-        models[net.name] = (pin_caps, moments, pi)
+        rising[net.name] = pi
         if not moments.elmore or moments.y2 == 0.0:
             lumped += 1
             continue
@@ -284,9 +282,12 @@ def run_case(label, spef_path, netlist, liberty, library, folder, fault_net=None
             if (net_name, edge) not in found:
                 missing += 1
                 continue
-            pin_caps, _ = loads.sink_caps(net, checks[net_name], caps, instances, kind)
-            moments = rc.moments(net, pin_caps)
-            pi = reduce.pi_model(net_name, moments.y1, moments.y2, moments.y3)
+            if kind == "rise_max":
+                pi = rising[net_name]
+            else:
+                pin_caps, _ = loads.sink_caps(net, checks[net_name], caps, instances, kind)
+                moments = rc.moments(net, pin_caps, checks[net_name])
+                pi = reduce.pi_model(net_name, moments.y1, moments.y2, moments.y3)
             reference = found[(net_name, edge)]
             differences.append(pi_difference(pi, reference))
             if net_name == fault_net and edge == "^":

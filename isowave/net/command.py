@@ -37,7 +37,7 @@ def analyse(parsed, caps=None, instances=None, kind="capacitance", reduce_pi=Fal
             result.check.failures += missing
         if result.check.ok:
             try:
-                result.moments = rc.moments(net, result.pin_caps)
+                result.moments = rc.moments(net, result.pin_caps, result.check)
                 if reduce_pi:
                     m = result.moments
                     result.pi = reduce.pi_model(net.name, m.y1, m.y2, m.y3)

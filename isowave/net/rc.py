@@ -139,13 +139,14 @@ def node_caps(net, pin_caps=None):
     return caps
 
 
-def moments(net, pin_caps=None):
+def moments(net, pin_caps=None, checked=None):
     """y1, y2, y3 of the driving-point admittance and m1 = G^-1 C 1 at each sink.
 
-    The net must pass check(); pin_caps adds a capacitance per node. A coupling
-    capacitor between two nodes of the same net stays floating.
+    The net must pass check(), whose result may be passed as checked; pin_caps
+    adds a capacitance per node. A coupling capacitor between two nodes of the
+    same net stays floating.
     """
-    result = check(net)
+    result = checked or check(net)
     if not result.ok:
         raise MomentError(f"net {net.name} failed its checks: {'; '.join(result.failures)}")
     driver = result.drivers[0]
