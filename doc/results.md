@@ -3,7 +3,7 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-20 at commit 41e2911 by `make lib`
+The figures below were made on 2026-12-20 at commit 98b81be by `make lib`
 (`isowave ecsm cells.txt -o build/lib`) and `signoff run signoff/isowave.toml`.
 The worst check-point error is the largest error of a delay or slew table against
 ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.
@@ -110,5 +110,5 @@ tables and the worst use of bound of the project's check-point benches are liste
 
 ## 5. CI time
 
-`taskset -c 2,3 bash .ci/run` on a clean clone with an empty HOME took 45.6 minutes of wall time.
-A second clean-clone CI, of the earlier commit ca99385, ran on cores 0 and 1 during the first 34 minutes of this run and ended green in 2672 s, so both ran slower than on an idle machine (31.6 minutes at c59d662). From the file times of this run: install and tests 3.5 minutes, make lib 10.5, make drive 10.3, make net 0.1, and the sign-off with its two planted faults, then the OpenSTA and Yosys reads, 21.2.
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 42.5 minutes of wall time.
+Nothing else ran on the machine during this run. From the file times of this run: install and tests 2.9 minutes, make lib 9.5, make drive 9.9 (inv_2 2.6, buf_8 7.3), make net 0.1, and the sign-off with its two planted faults, then the OpenSTA and Yosys reads, 20.0. The run at c59d662 took 31.6 minutes (lib 7.1, drive 7.3, sign-off 14.9). Every stage is slower by a similar factor, including lib and drive, which this change did not touch, and the cause was not measured.
