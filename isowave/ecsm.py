@@ -42,6 +42,8 @@ class CellResult:
     checks: list                 # final round
     history: list                # every round, for the report
     rounds: int
+    transients: int = 0          # distinct (state, slew, load) points simulated
+    states: int = 0
 
     @property
     def misses(self):
@@ -254,4 +256,5 @@ def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
                                        f"load={load:.4g}: {error}") from None
             if values:
                 pin_caps.setdefault(pin, {})[edge] = (statistics.median(values), min(values), max(values))
-    return CellResult(cell, corner, grid, tables, pin_caps, leak, checks, history, round_number)
+    return CellResult(cell, corner, grid, tables, pin_caps, leak, checks, history, round_number,
+                      len(measured), len(all_states))

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 GRID, MIDDLE, MEAN = "grid", "mid", "mean"
 OFF_GRID = (MIDDLE, MEAN)
+WIDE_RATIO = 2.0                 # intervals wider than this keep their geometric midpoint
 
 
 def midpoint(low, high):
@@ -14,6 +15,16 @@ def midpoint(low, high):
 
 def mean(low, high):
     return 0.5 * (low + high)
+
+
+def _interval_points(axis):
+    """(kind, interval, value) of the check points inside each interval of an axis."""
+    found = []
+    for index, (low, high) in enumerate(zip(axis, axis[1:])):
+        found.append((MEAN, index, mean(low, high)))
+        if high > WIDE_RATIO * low:
+            found.append((MIDDLE, index, midpoint(low, high)))
+    return found
 
 
 @dataclass(frozen=True)
@@ -49,14 +60,13 @@ class Grid:
     def check_points(self):
         """Off-grid points on each axis at the other's grid points, and every cell centre.
 
-        Each interval is checked at its geometric midpoint and at its arithmetic mean,
-        because bilinear lookup errs most near the mean of an interval.
+        Every interval is checked at its arithmetic mean, where bilinear lookup errs most,
+        and an interval wider than 2:1 at its geometric midpoint as well, because a bend
+        inside it can hide between the mean and the grid point below. Cell centres are
+        arithmetic.
         """
         slews, loads = self.slews, self.loads
-        slew_mids = [(kind, i, value) for i, (a, b) in enumerate(zip(slews, slews[1:]))
-                     for kind, value in ((MIDDLE, midpoint(a, b)), (MEAN, mean(a, b)))]
-        load_mids = [(kind, j, value) for j, (a, b) in enumerate(zip(loads, loads[1:]))
-                     for kind, value in ((MIDDLE, midpoint(a, b)), (MEAN, mean(a, b)))]
+        slew_mids, load_mids = _interval_points(slews), _interval_points(loads)
         checks = []
         for kind, i, slew in slew_mids:
             for j, load in enumerate(loads):
@@ -64,10 +74,9 @@ class Grid:
         for i, slew in enumerate(slews):
             for kind, j, load in load_mids:
                 checks.append(CheckPoint(slew, load, GRID, kind, i, j))
-        for slew_kind, i, slew in slew_mids:
-            for load_kind, j, load in load_mids:
-                if slew_kind == load_kind:
-                    checks.append(CheckPoint(slew, load, slew_kind, load_kind, i, j))
+        for i, (low, high) in enumerate(zip(slews, slews[1:])):
+            for j, (near, far) in enumerate(zip(loads, loads[1:])):
+                checks.append(CheckPoint(mean(low, high), mean(near, far), MEAN, MEAN, i, j))
         return checks
 
     def refined(self, scored):

@@ -57,6 +57,17 @@ def summary_rows(results):
     return rows
 
 
+def check_counts(checks):
+    """Check points by kind, slew kind before load kind."""
+    if not checks:
+        raise ValueError("no check points to count")
+    counts = {}
+    for check in checks:
+        kind = f"{check.slew_kind}/{check.load_kind}"
+        counts[kind] = counts.get(kind, 0) + 1
+    return counts
+
+
 def summary_records(results):
     """Raw figures of each cell and corner, in SI units, for documents."""
     records = []
@@ -67,6 +78,8 @@ def summary_records(results):
             "slews": list(result.grid.slews), "loads": list(result.grid.loads),
             "added_slews": list(result.grid.added_slews), "added_loads": list(result.grid.added_loads),
             "checks": len(result.checks), "rounds": result.rounds, "passed": result.passed,
+            "check_points": check_counts(result.grid.check_points()),
+            "transients": result.transients, "states": result.states,
             "worst": {key: worst[key] for key in ("arc", "edge", "figure", "slew", "load", "measured",
                                                    "table", "error", "error_pct", "ratio")} if worst else None,
             "bump": {f"{tables.arc.related_pin}->{tables.arc.output} {edge}": value

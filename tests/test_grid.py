@@ -8,6 +8,7 @@ import pytest
 
 from isowave import report
 from isowave.grid import GRID, MEAN, MIDDLE, Grid, mean, midpoint
+from isowave.liberty.tables import interpolate
 
 SLEWS = (1e-11, 4e-11, 1.6e-10)
 LOADS = (1e-15, 4e-15, 1.6e-14, 6.4e-14)
@@ -51,9 +52,8 @@ def test_check_point_count_for_3x4_grid():
     by_kind = {}
     for check in checks:
         by_kind[(check.slew_kind, check.load_kind)] = by_kind.get((check.slew_kind, check.load_kind), 0) + 1
-    assert len(checks) == 2 * (2 * 4 + 3 * 3 + 2 * 3)
-    assert by_kind == {(MIDDLE, GRID): 8, (GRID, MIDDLE): 9, (MIDDLE, MIDDLE): 6,
-                       (MEAN, GRID): 8, (GRID, MEAN): 9, (MEAN, MEAN): 6}
+    assert len(checks) == 2 * (2 * 4 + 3 * 3) + 2 * 3
+    assert by_kind == {(MIDDLE, GRID): 8, (GRID, MIDDLE): 9, (MEAN, GRID): 8, (GRID, MEAN): 9, (MEAN, MEAN): 6}
 
 
 def test_check_points_are_unique():
@@ -94,9 +94,14 @@ def test_last_intervals_are_checked():
 
 
 def test_every_cell_centre_is_checked():
-    centres = {(check.slew_interval, check.load_interval)
-               for check in grid().check_points() if (check.slew_kind, check.load_kind) == (MIDDLE, MIDDLE)}
-    assert centres == {(i, j) for i in range(2) for j in range(3)}
+    centres = [check for check in grid().check_points() if check.slew_kind != GRID and check.load_kind != GRID]
+    assert {(check.slew_interval, check.load_interval) for check in centres} == {(i, j) for i in range(2) for j in range(3)}
+    assert len(centres) == 6
+    for check in centres:
+        i, j = check.slew_interval, check.load_interval
+        assert (check.slew_kind, check.load_kind) == (MEAN, MEAN)
+        assert check.slew == pytest.approx(mean(SLEWS[i], SLEWS[i + 1]), rel=1e-12, abs=0)
+        assert check.load == pytest.approx(mean(LOADS[j], LOADS[j + 1]), rel=1e-12, abs=0)
 
 
 def test_every_midpoint_at_every_grid_point():
@@ -110,7 +115,8 @@ def test_every_midpoint_at_every_grid_point():
 def test_check_points_cover_added_points():
     wider = Grid(SLEWS, LOADS, added_slews=(2e-11,))
     assert wider.slews == (1e-11, 2e-11, 4e-11, 1.6e-10)
-    assert len(wider.check_points()) == 2 * (3 * 4 + 4 * 3 + 3 * 3)
+    # two slew intervals of exactly 2:1 keep their mean only
+    assert len(wider.check_points()) == (3 + 1) * 4 + 4 * 3 * 2 + 3 * 3
 
 
 def test_points_are_every_slew_and_load():
@@ -165,7 +171,7 @@ def test_axis_miss_limit(ratio, added):
 @pytest.mark.parametrize("ratio, added", [(1.0, False), (1.0001, True)])
 def test_centre_miss_limit(ratio, added):
     before = grid()
-    after = before.refined(scores(before.check_points(), {(MIDDLE, MIDDLE, 0, 0): ratio}))
+    after = before.refined(scores(before.check_points(), {(MEAN, MEAN, 0, 0): ratio}))
     assert len(after.added_slews) + len(after.added_loads) == (1 if added else 0)
 
 
@@ -173,11 +179,11 @@ def test_centre_miss_goes_to_slew_when_slew_checks_use_more():
     before = grid()
     checks = before.check_points()
     after = before.refined(scores(checks, {
-        (MIDDLE, MIDDLE, 1, 1): 1.2,
+        (MEAN, MEAN, 1, 1): 1.2,
         (MIDDLE, GRID, 1, 1): 0.9, (MIDDLE, GRID, 1, 2): 0.8,
         (GRID, MIDDLE, 1, 1): 0.7, (GRID, MIDDLE, 2, 1): 0.6,
     }))
-    assert after.added_slews == (find(checks, MIDDLE, MIDDLE, 1, 1).slew,)
+    assert after.added_slews == (find(checks, MEAN, MEAN, 1, 1).slew,)
     assert after.added_loads == ()
 
 
@@ -185,21 +191,21 @@ def test_centre_miss_goes_to_load_when_load_checks_use_more():
     before = grid()
     checks = before.check_points()
     after = before.refined(scores(checks, {
-        (MIDDLE, MIDDLE, 1, 1): 1.2,
+        (MEAN, MEAN, 1, 1): 1.2,
         (MIDDLE, GRID, 1, 1): 0.7, (MIDDLE, GRID, 1, 2): 0.6,
         (GRID, MIDDLE, 1, 1): 0.9, (GRID, MIDDLE, 2, 1): 0.8,
     }))
     assert after.added_slews == ()
-    assert after.added_loads == (find(checks, MIDDLE, MIDDLE, 1, 1).load,)
+    assert after.added_loads == (find(checks, MEAN, MEAN, 1, 1).load,)
 
 
 def test_centre_miss_follows_neighbour_ratios_barely_apart():
     before = grid()
     checks = before.check_points()
     low, high = 0.8, 0.8 * (1 + 1e-9)
-    to_slew = before.refined(scores(checks, {(MIDDLE, MIDDLE, 0, 0): 1.1,
+    to_slew = before.refined(scores(checks, {(MEAN, MEAN, 0, 0): 1.1,
                                              (MIDDLE, GRID, 0, 0): high, (GRID, MIDDLE, 0, 0): low}))
-    to_load = before.refined(scores(checks, {(MIDDLE, MIDDLE, 0, 0): 1.1,
+    to_load = before.refined(scores(checks, {(MEAN, MEAN, 0, 0): 1.1,
                                              (MIDDLE, GRID, 0, 0): low, (GRID, MIDDLE, 0, 0): high}))
     assert len(to_slew.added_slews) == 1 and to_slew.added_loads == ()
     assert to_load.added_slews == () and len(to_load.added_loads) == 1
@@ -211,19 +217,19 @@ def test_centre_miss_ignores_checks_away_from_the_centre():
     before = grid()
     checks = before.check_points()
     after = before.refined(scores(checks, {
-        (MIDDLE, MIDDLE, 0, 0): 1.2,
+        (MEAN, MEAN, 0, 0): 1.2,
         (MIDDLE, GRID, 0, 0): 0.2, (MIDDLE, GRID, 0, 1): 0.2,
         (GRID, MIDDLE, 0, 0): 0.6, (GRID, MIDDLE, 1, 0): 0.6,
         (MIDDLE, GRID, 0, 3): 0.95,
     }, rest=0.1))
     assert after.added_slews == ()
-    assert after.added_loads == (find(checks, MIDDLE, MIDDLE, 0, 0).load,)
+    assert after.added_loads == (find(checks, MEAN, MEAN, 0, 0).load,)
 
 
 def test_centre_miss_adds_nothing_when_slew_interval_gains_a_point():
     before = grid()
     checks = before.check_points()
-    after = before.refined(scores(checks, {(MIDDLE, MIDDLE, 0, 0): 1.5, (MIDDLE, GRID, 0, 0): 1.1,
+    after = before.refined(scores(checks, {(MEAN, MEAN, 0, 0): 1.5, (MIDDLE, GRID, 0, 0): 1.1,
                                            (GRID, MIDDLE, 0, 0): 0.9}))
     assert after.added_slews == (find(checks, MIDDLE, GRID, 0, 0).slew,)
     assert after.added_loads == ()
@@ -232,7 +238,7 @@ def test_centre_miss_adds_nothing_when_slew_interval_gains_a_point():
 def test_centre_miss_adds_nothing_when_load_interval_gains_a_point():
     before = grid()
     checks = before.check_points()
-    after = before.refined(scores(checks, {(MIDDLE, MIDDLE, 0, 0): 1.5, (GRID, MIDDLE, 1, 0): 1.1,
+    after = before.refined(scores(checks, {(MEAN, MEAN, 0, 0): 1.5, (GRID, MIDDLE, 1, 0): 1.1,
                                            (MIDDLE, GRID, 0, 0): 0.9}))
     assert after.added_slews == ()
     assert after.added_loads == (find(checks, GRID, MIDDLE, 1, 0).load,)
@@ -242,7 +248,7 @@ def test_worst_of_repeated_scores_counts():
     # A check is scored once for every arc, edge and figure.
     before = grid()
     checks = before.check_points()
-    scored = scores(checks, {(MIDDLE, MIDDLE, 0, 0): 1.2, (GRID, MIDDLE, 0, 0): 0.5, (MIDDLE, GRID, 0, 0): 0.4})
+    scored = scores(checks, {(MEAN, MEAN, 0, 0): 1.2, (GRID, MIDDLE, 0, 0): 0.5, (MIDDLE, GRID, 0, 0): 0.4})
     scored += [(find(checks, MIDDLE, GRID, 0, 0), 0.9)]
     scored += [(find(checks, GRID, MIDDLE, 0, 0), 0.3)]
     after = before.refined(scored)
@@ -315,3 +321,58 @@ def test_summary_marks_extrapolated_corner():
     row_result = result(grid())
     row_result.corner = SimpleNamespace(name="hot150", extrapolated=True)
     assert report.summary_rows([row_result])[0]["corner"] == "hot150 (extrapolated models)"
+
+
+# ------------------------------------------------------------------------------
+# Geometric midpoints of wide intervals
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, geometric", [(2.0, False), (2.0 * (1 + 1e-9), True), (1.5, False)])
+def test_geometric_midpoint_only_past_two_to_one(ratio, geometric):
+    narrow = Grid((1e-11, 1e-11 * ratio), (1e-15, 1.5e-15))
+    kinds = {check.slew_kind for check in narrow.check_points() if check.load_kind == GRID}
+    assert kinds == ({MEAN, MIDDLE} if geometric else {MEAN})
+    assert {check.load_kind for check in narrow.check_points() if check.slew_kind == GRID} == {MEAN}
+
+
+def bend_slew(slew, load):
+    # output slew sqrt(s0^2 + (k C)^2) with its bend at 5 fF, growing with the input slew
+    s0 = 40e-12 + 0.1 * slew
+    return math.sqrt(s0 ** 2 + (s0 * load / 5e-15) ** 2)
+
+
+def test_bend_inside_a_wide_interval_is_seen():
+    """Design review R18: after refinement the mean of 2.5 to 10.3 fF reads 4.9% and the
+    geometric midpoint 5.6%, so only the geometric check finds the miss."""
+    slews, loads = (1e-11, 4e-11), (1e-15, 2.5e-15, 10.3e-15, 23.4e-15)
+    values = [[bend_slew(slew, load) for load in loads] for slew in slews]
+    errors = {}
+    for check in Grid(slews, loads).check_points():
+        if check.slew_kind == GRID and check.load_interval == 1:
+            table = interpolate(slews, loads, values, check.slew, check.load)
+            errors[check.load_kind] = max(errors.get(check.load_kind, 0.0),
+                                          table / bend_slew(check.slew, check.load) - 1.0)
+    assert errors[MEAN] == pytest.approx(0.049, abs=0.001)
+    assert errors[MIDDLE] == pytest.approx(0.056, abs=0.001)
+    assert errors[MEAN] < 0.05 < errors[MIDDLE]
+
+
+def test_bend_miss_adds_the_geometric_midpoint():
+    slews, loads = (1e-11, 4e-11), (1e-15, 2.5e-15, 10.3e-15, 23.4e-15)
+    values = [[bend_slew(slew, load) for load in loads] for slew in slews]
+    before = Grid(slews, loads)
+    scored = []
+    for check in before.check_points():
+        measured = bend_slew(check.slew, check.load)
+        error = interpolate(slews, loads, values, check.slew, check.load) - measured
+        scored.append((check, abs(error) / max(0.05 * measured, 2e-12)))
+    after = before.refined(scored)
+    assert pytest.approx(math.sqrt(2.5e-15 * 10.3e-15), rel=1e-12, abs=0) in after.added_loads
+    assert pytest.approx(0.5 * (2.5e-15 + 10.3e-15), rel=1e-12, abs=0) not in after.added_loads
+
+
+def test_check_point_counts_by_kind():
+    counts = report.check_counts(grid().check_points())
+    assert counts == {"mean/grid": 8, "mid/grid": 8, "grid/mean": 9, "grid/mid": 9, "mean/mean": 6}
+    with pytest.raises(ValueError):
+        report.check_counts([])

@@ -94,7 +94,8 @@ def fake_result(corner):
         corner=SimpleNamespace(name=corner, extrapolated=False, reference=True),
         grid=Grid((1e-11, 2e-11), (1e-15, 2e-15)), checks=[worst], history=[worst], worst=worst,
         arcs=[SimpleNamespace(arc=SimpleNamespace(related_pin="A", output="Y"), bump={"rise": 0.01})],
-        passed=False, rounds=0, pin_caps={"A": {"rise": (5e-15, 4e-15, 6e-15), "fall": (5e-15, 4e-15, 6e-15)}})
+        passed=False, rounds=0, transients=24, states=2,
+        pin_caps={"A": {"rise": (5e-15, 4e-15, 6e-15), "fall": (5e-15, 4e-15, 6e-15)}})
 
 
 def test_each_corner_keeps_its_summary(tmp_path, monkeypatch, capsys):

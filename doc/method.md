@@ -52,11 +52,14 @@ not settled is run once more with twice the stop time, and is a failed run if it
 ## 3. Grids and check points
 
 The written grid holds every index point of the shipped table. Check points are never part of the
-grid that the tables are read from. Every interval of each axis is checked at its geometric
-midpoint and at its arithmetic mean, at every grid point of the other axis, and every cell of the
-grid is checked at both of its centres. The arithmetic mean is included because bilinear lookup
-errs most near the middle of an interval in linear measure, which is where a timing tool's own
-between-point checks fall.
+grid that the tables are read from. Every interval of each axis is checked at its arithmetic mean,
+at every grid point of the other axis, and every cell of the grid is checked at its arithmetic
+centre, because bilinear lookup errs most near the middle of an interval in linear measure. An
+interval wider than 2:1 is checked at its geometric midpoint as well, because a bend inside it can
+hide between the mean and the grid point below. Output slew modelled as sqrt(s0² + (kC)²), with
+its bend at 5 fF, reads 4.9% at the mean of 2.5 to 10.3 fF and 5.6% at the geometric midpoint
+(tests/test_grid.py::test_bend_inside_a_wide_interval_is_seen). On the shipped 7x7 grids only the
+first interval of each axis is wider than 2:1, so a 7x7 grid has 134 check points.
 
 Each check compares the table, read as a timing tool reads it (bilinear in the index values), with
 the ngspice figure at that point. The bound is 5% or 2 ps, whichever is larger. Where a check point
