@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 # The machine's default PDK is another kit, so the kit is always named here.
 export PDK := ihp-sg13g2
 
-.PHONY: all setup lib drive net test views signoff clean
+.PHONY: all setup lib drive net test views signoff release release-lib release-drive clean
 
 all: lib drive net
 
@@ -21,16 +21,19 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+# CI's fixed sample: every cell of cells.txt at hot125, and the cells of
+# signoff/corners.cells at the other three corners
 lib: setup
-	$(BIN)/isowave ecsm cells.txt -o build/lib --jobs $(JOBS)
+	$(BIN)/isowave ecsm cells.txt -o build/lib --jobs $(JOBS) --limits signoff/hot.limits.toml
+	$(BIN)/isowave ecsm signoff/corners.cells -o build/lib --jobs $(JOBS) --limits signoff/corners.limits.toml
 
-# Drive macromodels of the single-input cells, after lib so the transistor runs are cached
-DRIVE_CELLS ?= sg13g2_inv_2 sg13g2_buf_8
-
+# Drive macromodels, after lib so the transistor runs are cached: inv_2 at every
+# corner and buf_8 at hot125 in CI, both at every corner in the release
 drive: setup
-	status=0; for cell in $(DRIVE_CELLS); do \
-	    $(BIN)/isowave drive $$cell --jobs $(JOBS) || status=1; \
-	done; exit $$status
+	status=0; \
+	$(BIN)/isowave drive sg13g2_inv_2 --jobs $(JOBS) || status=1; \
+	$(BIN)/isowave drive sg13g2_buf_8 --corner hot125 --jobs $(JOBS) || status=1; \
+	exit $$status
 
 # Net checks and pi models of the project's case and the extracted fixture
 KIT_TYP_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -52,7 +55,28 @@ views: setup
 	$(BIN)/python -m isowave.views build/lib/*.lib $(SPEF_READS)
 
 signoff: setup
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff run signoff/isowave.toml
+	status=0; for configuration in hot corners; do \
+	    PATH=$(CURDIR)/$(BIN):$$PATH signoff run signoff/$$configuration.toml || status=1; \
+	done; exit $$status
+
+# The release: every cell of cells.txt at all four corners, both drive models at
+# every corner, the nets, and the sign-off of signoff/isowave.toml
+RELEASE_DRIVE_CELLS ?= sg13g2_inv_2 sg13g2_buf_8
+
+release-lib: setup
+	$(BIN)/isowave ecsm cells.txt -o build/lib --jobs $(JOBS)
+
+release-drive: setup
+	status=0; for cell in $(RELEASE_DRIVE_CELLS); do \
+	    $(BIN)/isowave drive $$cell --jobs $(JOBS) || status=1; \
+	done; exit $$status
+
+release: release-lib
+	status=0; \
+	$(MAKE) release-drive || status=1; \
+	$(MAKE) net || status=1; \
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff run signoff/isowave.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

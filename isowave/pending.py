@@ -7,7 +7,9 @@ from pathlib import Path
 
 # Sign-off checks that judge accuracy; a miss there is never an open item
 ACCURACY_CHECKS = ("arcs", "reference", "spec")
-PROJECT = "isowave"
+
+# Sign-off configurations under signoff/: the release and CI's two samples
+CONFIGURATIONS = ("isowave", "hot", "corners")
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 _KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[^\s:]+)+$")
@@ -38,7 +40,11 @@ def gate_rows(rows):
     for number, key, reason in rows:
         parts = key.split(":")
         name, check = parts[0], parts[1]
-        if re.fullmatch(name.replace("*", ".*"), PROJECT) and check in ACCURACY_CHECKS:
+        # NAME-VARIANT narrows a configuration to one variant
+        names = {name, name.split("-", 1)[0]}
+        named = any(re.fullmatch(re.escape(each).replace(r"\*", ".*"), configuration)
+                    for each in names for configuration in CONFIGURATIONS)
+        if named and check in ACCURACY_CHECKS:
             found.append((number, key, reason))
     return found
 

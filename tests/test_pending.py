@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from isowave.pending import PendingError, gate_rows, main, read_rows
+from isowave.pending import CONFIGURATIONS, PendingError, gate_rows, main, read_rows
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -80,6 +80,9 @@ def test_folder_instead_of_file_fails(tmp_path):
     "isowave:spec:inv_2_check_points",
     "*:spec:inv_2_checked",
     "iso*:arcs:sg13g2_buf_8",
+    "hot:spec:nand3_1_check_points",
+    "corners:reference:typ25",
+    "hot-fast:arcs:sg13g2_nand3_1",
 ])
 def test_gate_rows(key):
     assert gate_rows(rows("brief:drive", key)) == [(2, key, "some reason")]
@@ -92,6 +95,9 @@ def test_gate_rows(key):
     "isowave:specs:inv_2_checked",
     "isowave:drive:spec",
     "isowavex:spec:inv_2_checked",
+    "hotter:spec:inv_2_checked",
+    "h.t:spec:inv_2_checked",
+    "hot:liberty:sg13g2_nand3_1/hot125/present",
 ])
 def test_rows_that_are_not_gates(key):
     assert gate_rows(rows(key)) == []
@@ -126,3 +132,8 @@ def test_main_fails_on_a_garbled_row(tmp_path):
 def test_shipped_list_has_no_gate_row(capsys):
     assert main([str(REPOSITORY / "signoff" / "pending")]) == 0
     capsys.readouterr()
+
+
+def test_every_configuration_is_known():
+    names = {path.stem for path in (REPOSITORY / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml")}
+    assert names == set(CONFIGURATIONS)

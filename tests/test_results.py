@@ -47,13 +47,15 @@ def summary(cell="sg13g2_inv_2", corner="hot125", kit_table=True):
         "slews": [1e-11, 2e-11], "loads": [1e-15, 2e-15, 4e-15],
         "added_slews": [], "added_loads": [2e-15],
         "worst": {"error_pct": -3.0, "error": -1.5e-12, "figure": "delay", "edge": "rise", "ratio": 0.75},
+        "check_points": {"mean/grid": 3, "grid/mean": 4, "mid/grid": 0, "grid/mid": 2, "mean/mean": 2},
+        "transients": 40, "states": 2,
         "pin_capacitance": {"A": {"rise": [5.356e-15, 4.586e-15, 6.336e-15], "fall": [5.172e-15, 4.487e-15, 6.334e-15]}},
     }]
 
 
 def test_page_names_added_points_and_median(tmp_path):
     write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
-    text = results.render(summary(), {"verdict": "SIGNOFF PASS", "figures": {"spec.x": 1.0}}, tmp_path, 600, "ci")
+    text = results.render(summary(), {"hot": {"verdict": "SIGNOFF PASS", "figures": {"spec.x": 1.0}}}, {"hot125": tmp_path}, 600, "ci")
     assert "| sg13g2_inv_2 | hot125 | 2x3 | none | 2.00 |" in text
     assert "10.0%" in text and "75%" in text
     assert "10.0 minutes" in text
@@ -61,19 +63,19 @@ def test_page_names_added_points_and_median(tmp_path):
 
 def test_page_gives_pin_capacitance_by_edge(tmp_path):
     write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
-    text = results.render(summary(), {"verdict": "SIGNOFF PASS", "figures": {}}, tmp_path, None, "ci")
+    text = results.render(summary(), {"hot": {"verdict": "SIGNOFF PASS", "figures": {}}}, {"hot125": tmp_path}, None, "ci")
     assert "| sg13g2_inv_2 | hot125 | A | 5.36 (4.59 to 6.34) | 5.17 (4.49 to 6.33) |" in text
 
 
 def test_page_without_kit_table_says_so(tmp_path):
-    text = results.render(summary(corner="hot150", kit_table=False), {"figures": {}}, tmp_path, None, "ci")
+    text = results.render(summary(corner="hot150", kit_table=False), {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci")
     assert "no kit table" in text
 
 
 def test_page_with_a_cell_missing_from_the_reference_fails(tmp_path):
     write_reference(tmp_path, [("sg13g2_buf_8", 110, 100)])
     with pytest.raises(KeyError):
-        results.render(summary(), {"figures": {}}, tmp_path, None, "ci")
+        results.render(summary(), {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci")
 
 
 def drive_record():
@@ -89,7 +91,7 @@ def drive_record():
 
 def test_page_gives_drive_figures(tmp_path):
     write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
-    text = results.render(summary(), {"figures": {}}, tmp_path, None, "ci", drive=[drive_record()])
+    text = results.render(summary(), {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci", drive=[drive_record()])
     assert "## 2. Drive macromodels" in text and "## 3. Sign-off" in text and "## 4. CI time" in text
     assert "| sg13g2_buf_8 | hot125 | 186 / 309 | 7.29 / 7.98 | 0.00 / 0.00 | 1.42 / 3.03 | 0.786 | 0.52% |" in text
     assert "-5.93% (-1.58 ps), slew A:rise>X:rise:- | 79% |" in text
@@ -99,7 +101,7 @@ def test_page_with_a_garbled_drive_record_fails(tmp_path):
     record = drive_record()
     del record["gates"]["check_points"]
     with pytest.raises(KeyError):
-        results.render(summary(kit_table=False), {"figures": {}}, tmp_path, None, "ci", drive=[record])
+        results.render(summary(kit_table=False), {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci", drive=[record])
 
 
 def net_records():
@@ -119,7 +121,7 @@ def net_figures():
 
 def test_page_gives_net_figures(tmp_path):
     write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
-    text = results.render(summary(), {"figures": net_figures()}, tmp_path, None, "ci", nets=net_records())
+    text = results.render(summary(), {"hot": {"figures": net_figures()}}, {"hot125": tmp_path}, None, "ci", nets=net_records())
     assert "## 2. Nets" in text and "## 3. Sign-off" in text and "## 4. CI time" in text
     assert "| fixture | tests/fixtures/flow_counter/counter.spef | 56 | 0 | 36 | 3.59 | 0.2% | 0.21% | 0.22% |" in text
 
@@ -133,4 +135,66 @@ def test_page_without_a_net_figure_fails(tmp_path, missing):
     else:
         del figures["spec.net_fixture_pi_opensta"]
     with pytest.raises(KeyError):
-        results.render(summary(), {"figures": figures}, tmp_path, None, "ci", nets=records)
+        results.render(summary(), {"hot": {"figures": figures}}, {"hot125": tmp_path}, None, "ci", nets=records)
+
+
+# ------------------------------------------------------------------------------
+# Check points, stages and the release
+# ------------------------------------------------------------------------------
+
+def test_page_counts_check_points_by_kind(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    text = results.render(summary(), {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci")
+    assert "| sg13g2_inv_2 | hot125 | 3 | 0 | 4 | 2 | 2 | 11 | 40 | 20 |" in text
+
+
+def test_page_with_an_unknown_check_kind_fails(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    records = summary()
+    records[0]["check_points"]["mid/mid"] = 1
+    with pytest.raises(KeyError):
+        results.render(records, {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci")
+
+
+def test_page_without_a_report_for_the_corner_fails(tmp_path):
+    with pytest.raises(KeyError):
+        results.render(summary(corner="typ25"), {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci")
+
+
+def test_stages_are_read_in_order(tmp_path):
+    path = tmp_path / "ci-stages.tsv"
+    path.write_text("install and tests\t120\necsm, CI sample\t900\n")
+    assert results.read_stages(path) == [("install and tests", 120.0), ("ecsm, CI sample", 900.0)]
+
+
+@pytest.mark.parametrize("text", ["", "install and tests 120\n", "install and tests\tabc\n"])
+def test_garbled_stages_fail(tmp_path, text):
+    path = tmp_path / "ci-stages.tsv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        results.read_stages(path)
+
+
+def test_budget_table_sums_the_sign_off(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    stages = [("install and tests", 180), ("sign-off of hot", 300), ("sign-off of corners", 240)]
+    text = results.render(summary(), {"hot": {"figures": {}}}, {"hot125": tmp_path}, 720, "ci", stages=stages)
+    assert "| install and tests | 3.0 | 3 |" in text
+    assert "| sign-off of both configurations | 9.0 | 11 |" in text
+    assert "| total | 12.0 | 45 |" in text
+
+
+def test_stage_without_a_budget_row_fails(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    with pytest.raises(KeyError):
+        results.render(summary(), {"hot": {"figures": {}}}, {"hot125": tmp_path}, 720, "ci",
+                       stages=[("coffee", 60)])
+
+
+def test_page_gives_the_release(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    reports = {"isowave": {"verdict": "SIGNOFF PASS", "figures": {}}, "hot": {"verdict": "SIGNOFF PASS", "figures": {}}}
+    text = results.render(summary(), reports, {"hot125": tmp_path}, None, "ci", release=(1800, 8))
+    assert "`make release JOBS=8` took 30.0 minutes" in text
+    assert "signoff/isowave.toml ended SIGNOFF PASS" in text
+    assert "The verdict of signoff/hot.toml was SIGNOFF PASS." in text

@@ -8,14 +8,19 @@ structure.
 ## 1. Use
 
 Two commands do all the set-up. The first installs the Python packages into `.venv` and
-characterises the cells of `cells.txt` at every corner:
+characterises CI's fixed sample, every cell of `cells.txt` at hot125 and the cells of
+`signoff/corners.cells` at cold_m40, typ25 and hot150:
 
     make
 
-`make` also builds the drive macromodels of sg13g2_inv_2 and sg13g2_buf_8 at every corner (`make
-drive` alone) and checks and reduces the nets of the SPEF cases (`make net` alone). The second command installs the same packages and runs the tests:
+`make` also builds the drive macromodels of sg13g2_inv_2 at every corner and of sg13g2_buf_8 at
+hot125 (`make drive` alone), and checks and reduces the nets of the SPEF cases (`make net` alone).
+The second command installs the same packages and runs the tests:
 
     make test
+
+`make release` builds the whole release, every cell of `cells.txt` and both drive models at all
+four corners with the nets, and signs it off with signoff/isowave.toml.
 
 `make` writes one library a corner to `build/lib/isowave_sg13g2_CORNER.lib` and its reports to
 `build/reports/ecsm/CORNER/`. It starts as many ngspice processes as the machine has cores, and
@@ -102,22 +107,34 @@ The kit ships no 150 C table. The hot150 library takes its units, thresholds and
 The project needs the sign-off command `signoff`, which is installed on the machine and is not
 part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-    PATH=$PWD/.venv/bin:$PATH signoff run signoff/isowave.toml
+Three configurations are kept in signoff/, each including the locked limits file of its name.
+They are listed below.
 
-The configuration is signoff/isowave.toml. It includes the locked limits, names each corner's
-written library, and adds the project's own check-point benches for the Liberty tables and for the
-drive macromodels, the net bench, and the planted fault of the buf_8 drive model. Parts of the plan that are not
-built yet stand in signoff/pending, one row each. CI prints that list and fails if a row there
-names an accuracy gate.
+| configuration | cells | corners | run by |
+|---|---|---|---|
+| signoff/hot.toml | every cell of cells.txt | hot125 | CI, `make signoff` |
+| signoff/corners.toml | the cells of signoff/corners.cells | cold_m40, typ25, hot150 | CI, `make signoff` |
+| signoff/isowave.toml | every cell of cells.txt | all four | `make release` |
+
+Each configuration names each corner's written library and includes the project's own benches
+from signoff/parts/: the check points of every cell's tables, the drive models, the net bench and
+the planted faults. One is run with
+
+    PATH=$PWD/.venv/bin:$PATH signoff run signoff/hot.toml
+
+Parts of the plan that are not built yet stand in signoff/pending, one row each. CI prints that
+list and fails if a row there names an accuracy gate.
 
 ## 4. CI
 
-`.ci/run` installs the packages, runs `make test`, characterises afresh (`make lib`, `make drive`
-and `make net`), runs the sign-off whole, prints signoff/pending, and reads every written Liberty in
-OpenSTA (any warning fails) and in Yosys, which maps tests/cases/inv_buf.v onto it. It also reads
+`.ci/run` installs the packages, runs `make test`, characterises CI's fixed sample afresh (`make
+lib`, `make drive` and `make net`), runs the sign-off of signoff/hot.toml and of
+signoff/corners.toml, each whole, prints signoff/pending, and reads every written Liberty in OpenSTA
+(any warning fails) and in Yosys, which maps tests/cases/inv_buf.v onto it. It also reads
 tests/cases/fanout_tree.spef and the fixture SPEF in OpenSTA with their netlists and the kit's typ25
 Liberty (`make views`). A drive model that misses its gates, or a net of the cases that fails its
-checks, fails CI after the sign-off has run. CI must end within 60 minutes on two cores.
+checks, fails CI after the sign-off has run. Either sign-off failing fails CI. The time of each
+stage is written to build/ci-stages.tsv. CI must end within 60 minutes on two cores.
 
 ## 5. Packages
 
