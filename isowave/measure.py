@@ -81,12 +81,19 @@ def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp
     q_in_ramp = -window_integral(time, columns["iin"], *ramp)
 
     # A buffer's output can settle while its inner node still draws charge, so the
-    # supply and input currents must have died down as well. Their mean over the
-    # last tenth is taken because trapezoidal integration rings from step to step.
+    # supply and input currents must have died down as well, or hold a steady level
+    # within 1% over the last two tenths: leakage at 150 C can pass 1% of the peak of
+    # a slow edge. Means are taken because trapezoidal integration rings from step to step.
     target = vdd if output_edge == "rise" else 0.0
-    tail = time >= time[-1] - TAIL_FRACTION * (time[-1] - time[0])
-    quiet = all(abs(integral(time[tail], columns[name][tail]) / (time[-1] - time[tail][0]))
-                <= SETTLE_FRACTION * np.max(np.abs(columns[name])) for name in ("ivdd", "iin"))
+    span = time[-1] - time[0]
+    tail = time >= time[-1] - TAIL_FRACTION * span
+    before = (time >= time[-1] - 2 * TAIL_FRACTION * span) & ~tail
+    quiet = True
+    for name in ("ivdd", "iin"):
+        limit = SETTLE_FRACTION * np.max(np.abs(columns[name]))
+        last = _mean(time, columns[name], tail)
+        steady = before.sum() >= 2 and abs(last - _mean(time, columns[name], before)) <= SETTLE_FRACTION * abs(last)
+        quiet = quiet and (abs(last) <= limit or steady)
     settled = bool(abs(float(vout[-1]) - target) <= SETTLE_FRACTION * vdd and quiet)
     if not settled:
         # A run cut short may not reach the outer levels yet; it is run again longer.
@@ -109,6 +116,10 @@ def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp
     excess = (start_rail - early) if output_edge == "rise" else (early - start_rail)
     record["bump"] = float(max(0.0, excess.max())) if early.size else 0.0
     return record
+
+
+def _mean(time, wave, inside):
+    return integral(time[inside], wave[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def level_key(level):

@@ -241,7 +241,8 @@ def test_window_integral_of_a_bad_waveform_raises(time, wave):
 # Transient records
 # ------------------------------------------------------------------------------
 
-def step_response(output_edge="rise", final=1.0, supply_tail=0.0, input_tail=0.0, dip=0.0, stop=T_STOP):
+def step_response(output_edge="rise", final=1.0, supply_tail=0.0, input_tail=0.0, dip=0.0, stop=T_STOP,
+                  tail_decay=None):
     """Ideal RC output behind a fast input ramp, with the supply and input currents it draws."""
     time = np.linspace(0.0, stop, 200001)
     after = np.clip(time - T50, 0.0, None)
@@ -268,9 +269,10 @@ def step_response(output_edge="rise", final=1.0, supply_tail=0.0, input_tail=0.0
     if dip:
         vout = vout - dip * np.exp(-(((time - T50) / (0.2 * TAU)) ** 2)) * (time <= T50)
 
-    # Constant currents that keep flowing once the edge has passed; each is a set
-    # share of the current's own peak, so that peak includes the tail.
-    ivdd = ivdd - np.where(started, supply_tail / (1.0 - supply_tail) * np.max(np.abs(ivdd)), 0.0)
+    # Currents that keep flowing once the edge has passed, constant or decaying with
+    # tail_decay; each starts at a set share of the current's own peak.
+    shape = np.exp(-after / tail_decay) if tail_decay else 1.0
+    ivdd = ivdd - np.where(started, supply_tail / (1.0 - supply_tail) * np.max(np.abs(ivdd)) * shape, 0.0)
     iin = iin + np.where(started, direction * input_tail / (1.0 - input_tail) * np.max(np.abs(iin)), 0.0)
     return {"time": time, "vin": vin, "vout": vout, "ivdd": ivdd, "iin": iin}
 
@@ -392,14 +394,34 @@ def test_output_settle_limit(output_edge, final, settled):
     assert reduce(step_response(output_edge, final=final), output_edge)["settled"] is settled
 
 
-@pytest.mark.parametrize("share, settled", [(0.02, False), (0.0105, False), (0.0095, True), (0.005, True)])
-def test_supply_current_tail(share, settled):
-    assert reduce(step_response(supply_tail=share))["settled"] is settled
+@pytest.mark.parametrize("share, settled", [(0.03, False), (0.01, True)])
+def test_decaying_supply_current_tail(share, settled):
+    # A decay of three runs leaves the last tenth 3.3% under the tenth before, so it
+    # is not steady, and only the absolute limit of 1% of the peak can pass it.
+    assert reduce(step_response(supply_tail=share, tail_decay=3 * T_STOP))["settled"] is settled
 
 
-@pytest.mark.parametrize("share, settled", [(0.02, False), (0.005, True)])
-def test_input_current_tail(share, settled):
-    assert reduce(step_response(input_tail=share))["settled"] is settled
+@pytest.mark.parametrize("share", [0.005, 0.02, 0.2])
+def test_steady_supply_current_is_leakage(share):
+    # Leakage above 1% of the peak of a slow edge never dies down, but it is steady.
+    assert reduce(step_response(supply_tail=share))["settled"] is True
+
+
+@pytest.mark.parametrize("drift, settled", [(0.0095, True), (0.0105, False), (-0.0105, False)])
+def test_steady_level_limit(drift, settled):
+    # A tail at 5% of the peak that moves by drift of its own level in the last tenth
+    columns = step_response()
+    time = columns["time"]
+    level = 0.05 * np.max(np.abs(columns["ivdd"]))
+    ninth = time >= time[-1] - 2 * 0.1 * (time[-1] - time[0])
+    tenth = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    columns["ivdd"] = columns["ivdd"] - np.where(ninth, level, 0.0) - np.where(tenth, drift * level, 0.0)
+    assert reduce(columns)["settled"] is settled
+
+
+@pytest.mark.parametrize("share", [0.005, 0.02])
+def test_steady_input_current_is_gate_leakage(share):
+    assert reduce(step_response(input_tail=share))["settled"] is True
 
 
 def test_no_bump_on_a_clean_edge():

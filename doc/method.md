@@ -43,9 +43,13 @@ output settles after the ramp, but a driver's own edge has ended by then. The le
 internal energy comes from the static bench and not from the last samples of the run, because the
 supply current there still rings by many times the leakage.
 
-A point counts as settled when the output lies within 1% of vdd of its final rail and the mean
-supply and input currents over the last tenth of the run are below 1% of their peaks. The currents
-are averaged because trapezoidal integration rings from step to step once the circuit is quiet. The
+A point counts as settled when the output lies within 1% of vdd of its final rail and each of the
+supply and input currents has either died down, with its mean over the last tenth of the run below
+1% of its peak, or holds a steady level, with that mean within 1% of the mean over the tenth
+before. The steady level is leakage. At hot150, sg13g2_nand3_1 with A rising in 2.51 ns into
+300 fF draws a peak of 392 nA from the supply and leaks 4.19 nA after the edge, 1.07% of the
+peak, and the mean over the last tenth moves by 4e-8 of itself. The currents are averaged because
+trapezoidal integration rings from step to step once the circuit is quiet. The
 stop time is estimated before the run from the drive current at vdd/2 and the load. A point that has
 not settled is run once more with twice the stop time, and is a failed run if it still has not.
 
