@@ -216,12 +216,18 @@ def run_ecsm(arguments):
                 results = gather(futures)
         finally:
             engine.finish()
-        write_ecsm(arguments, kit, corners, names, results, output, build / "reports" / "ecsm")
-    sys.stdout.write(f"{engine.simulated} points simulated, {engine.cached} from the cache\n")
+        retried = {(corner.name, cell.name): engine.retries(corner.name, cell.name) for corner, cell in work}
+        write_ecsm(arguments, kit, corners, names, results, output, build / "reports" / "ecsm", retried)
+    sys.stdout.write(count_line(engine))
     return 0
 
 
-def write_ecsm(arguments, kit, corners, names, results, output, reports):
+def count_line(engine):
+    return (f"{engine.simulated} points simulated, {engine.cached} from the cache, "
+            f"{engine.retries()} retried after an abort\n")
+
+
+def write_ecsm(arguments, kit, corners, names, results, output, reports, retried=None):
     command = f"isowave ecsm {shlex.quote(arguments.cells)} --corner CORNER"
     areas = {name: kit.area(name) for name in names}
     summary = []
@@ -247,7 +253,7 @@ def write_ecsm(arguments, kit, corners, names, results, output, reports):
         # One summary a corner, so a run of one corner leaves the others in place
         rows = report.summary_rows(mine)
         write_atomic(folder / "summary.md", report.markdown(rows))
-        write_atomic(folder / "summary.json", json.dumps(report.summary_records(mine), indent=1))
+        write_atomic(folder / "summary.json", json.dumps(report.summary_records(mine, retried), indent=1))
         summary += rows
     sys.stdout.write(report.markdown(summary))
 
@@ -289,7 +295,7 @@ def run_drive(arguments):
         finally:
             engine.finish()
         missed = write_drive(results, build)
-    sys.stdout.write(f"{engine.simulated} points simulated, {engine.cached} from the cache\n")
+    sys.stdout.write(count_line(engine))
     return 1 if missed else 0
 
 

@@ -2,6 +2,7 @@
 # ecsm.py  NLDM characterisation of a cell at a corner
 # ------------------------------------------------------------------------------
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from . import arcs as arcmod
@@ -9,7 +10,7 @@ from . import measure
 from .benches import CellBench, vector_key
 from .grid import Grid
 from .liberty.tables import interpolate
-from .spice.run import RERUN_STOP_FACTOR, RunError
+from .spice.run import RERUN_STOP_FACTOR, AbortedPoints, RunError
 
 ARC_ERROR_FRACTION = 0.05
 ARC_ERROR_FLOOR = 2e-12
@@ -61,34 +62,67 @@ class CellResult:
 # ------------------------------------------------------------------------------
 
 def run_settled(engine, bench, jobs_list, stage="", least_stops=None, keep_unsettled=False):
-    """Transients for (state, slew, load, drive); one rerun at twice the stop time.
+    """Transients for (state, slew, load, drive). A point whose analysis aborts is run
+    once more one largest step later, and one that has not settled at twice the stop time.
 
     least_stops, one a job, raises an estimated stop time to a known one. A point that
     has not settled after the rerun is a failed run, unless keep_unsettled is set, when
     its unsettled record is returned for the caller to judge.
     """
-    points, stops = [], []
+    stops = []
     for number, (state, slew, load, drive) in enumerate(jobs_list):
         t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
         if least_stops is not None:
             t_stop = max(t_stop, least_stops[number])
         stops.append((t_stop, t_max))
-        points.append(bench.transient_point(state, slew, load, t_stop, t_max))
-    records = engine.run(points, stage)
+    records, stops = _run_retrying(engine, bench, jobs_list, stops, stage)
 
     again = [number for number, record in enumerate(records) if not record["settled"]]
     if again:
-        longer = []
-        for number in again:
-            state, slew, load, _ = jobs_list[number]
-            t_stop, t_max = stops[number]
-            longer.append(bench.transient_point(state, slew, load, RERUN_STOP_FACTOR * t_stop, t_max))
-        for number, record in zip(again, engine.run(longer, f"{stage} reruns".strip())):
+        longer = [(RERUN_STOP_FACTOR * stops[number][0], stops[number][1]) for number in again]
+        rerun, longer = _run_retrying(engine, bench, [jobs_list[number] for number in again], longer,
+                                      f"{stage} reruns".strip())
+        for position, (number, record) in enumerate(zip(again, rerun)):
             if not record["settled"] and not keep_unsettled:
-                raise RunError(f"{bench.cell.name} at {bench.corner.name}, {longer[again.index(number)].label}: "
+                state, slew, load, _ = jobs_list[number]
+                label = bench.transient_point(state, slew, load, *longer[position]).label
+                raise RunError(f"{bench.cell.name} at {bench.corner.name}, {label}: "
                                f"output not settled at twice the stop time")
             records[number] = record
     return records
+
+
+def _run_retrying(engine, bench, jobs_list, stops, stage):
+    """Records and the stop times they ran to; an aborted point runs once more alone,
+    one largest step later."""
+    points = [bench.transient_point(state, slew, load, *stop)
+              for (state, slew, load, _), stop in zip(jobs_list, stops)]
+    try:
+        records, failed = engine.run(points, stage), {}
+    except AbortedPoints as aborted:
+        records, failed = aborted.records, aborted.failed
+    stops = list(stops)
+
+    # The kit's models can stall on the last step of a run, so the retry ends one step later
+    def retry(number):
+        state, slew, load, _ = jobs_list[number]
+        t_stop, t_max = stops[number]
+        later = bench.transient_point(state, slew, load, t_stop + t_max, t_max)
+        engine.count_retry(bench.corner.name, bench.cell.name, stage)
+        try:
+            (record,) = engine.run([later], f"{stage} abort retries".strip())
+        except AbortedPoints as again:
+            raise RunError(f"{bench.cell.name} at {bench.corner.name}, {points[number].label}: aborted at "
+                           f"{t_stop:.6e} s ({' / '.join(failed[number])}) and at {t_stop + t_max:.6e} s "
+                           f"({' / '.join(again.failed[0])})") from None
+        return number, record, (t_stop + t_max, t_max)
+
+    if failed:
+        with ThreadPoolExecutor(max_workers=engine.jobs) as pool:
+            for number, record, stop in pool.map(retry, sorted(failed)):
+                records[number] = record
+                stops[number] = stop
+    return records, stops
 
 
 def static_figures(engine, bench, states, cell=None):

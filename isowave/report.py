@@ -57,12 +57,16 @@ def summary_rows(results):
     return rows
 
 
-def summary_records(results):
-    """Raw figures of each cell and corner, in SI units, for documents."""
+def summary_records(results, retried=None):
+    """Raw figures of each cell and corner, in SI units, for documents.
+
+    retried maps (corner, cell) names to the points run again after an abort; without
+    it the records carry no such field.
+    """
     records = []
     for result in results:
         worst = result.worst
-        records.append({
+        record = {
             "cell": result.cell.name, "corner": result.corner.name, "kit_table": result.corner.reference,
             "slews": list(result.grid.slews), "loads": list(result.grid.loads),
             "added_slews": list(result.grid.added_slews), "added_loads": list(result.grid.added_loads),
@@ -73,7 +77,10 @@ def summary_records(results):
                      for tables in result.arcs for edge, value in tables.bump.items()},
             "pin_capacitance": {pin: {edge: list(values) for edge, values in edges.items()}
                                 for pin, edges in result.pin_caps.items()},
-        })
+        }
+        if retried is not None:
+            record["abort_retries"] = retried[(result.corner.name, result.cell.name)]
+        records.append(record)
     return records
 
 

@@ -193,18 +193,58 @@ def test_aborted_transient_fails_run(kit, bench, states, tmp_path, aborted_first
 
     first = Engine(kit, build=tmp_path, jobs=1)
     batch = points()
-    with pytest.raises(RunError, match="TSTART is invalid"):
+    with pytest.raises(RunError, match=r"point \d \(aborted\): .*TSTART is invalid"):
         first.run(batch)
     bad = next(point for point in batch if point.label == "aborted")
+    good = next(point for point in batch if point.label != "aborted")
     assert bad.key
     assert first.store.get(bad.key) is None
+    assert first.store.get(good.key)["settled"]
 
-    # The second engine finds no record, so it runs ngspice again and fails again.
+    # The second engine finds no record of the aborted point, so it runs ngspice
+    # again and fails again; the good point comes from the cache.
     second = Engine(kit, build=tmp_path, jobs=1)
     with pytest.raises(RunError, match="TSTART is invalid"):
         second.run(points())
-    assert second.cached == 0
+    assert second.cached == 1
     assert second.store.get(bad.key) is None
+
+
+class AbortingBench:
+    """The real bench, with the tran of one state given a start past its stop."""
+
+    def __init__(self, bench, state):
+        self.bench = bench
+        self.state = state
+        self.points = []
+
+    def __getattr__(self, name):
+        return getattr(self.bench, name)
+
+    def transient_point(self, state, slew, load, t_stop, t_max):
+        point = self.bench.transient_point(state, slew, load, t_stop, t_max)
+        if state == self.state:
+            point.body = re.sub(r"^(tran \S+ \S+) 0 ", r"\1 1 ", point.body, flags=re.MULTILINE)
+            assert re.search(r"^tran \S+ \S+ 1 ", point.body, re.MULTILINE)
+        self.points.append(point)
+        return point
+
+
+@pytest.mark.ngspice
+def test_aborted_transient_fails_run_after_its_retry(kit, bench, states, tmp_path):
+    aborting = AbortingBench(bench, states["rise"])
+    engine = Engine(kit, build=tmp_path, jobs=1)
+    jobs = [(states["fall"], SLEW, 1e-15, 1e-4), (states["rise"], SLEW, 1e-15, 1e-4)]
+    with pytest.raises(RunError) as failure:
+        ecsm.run_settled(engine, aborting, jobs, "r1")
+    assert str(failure.value).count("TSTART is invalid") == 2
+    assert states["rise"].label() in str(failure.value)
+    assert engine.retries() == 1
+
+    good, bad, retry = aborting.points
+    assert retry.body != bad.body and retry.label == bad.label
+    assert engine.store.get(bad.key) is None and engine.store.get(retry.key) is None
+    assert engine.store.get(good.key)["settled"]
 
 
 @pytest.mark.ngspice

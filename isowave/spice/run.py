@@ -7,12 +7,13 @@ import shutil
 import subprocess
 import sys
 import threading
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..measure import MeasureError
 from . import cache
-from .script import control_deck, read_wrdata, wave_name
+from .script import MARKER, control_deck, read_wrdata, wave_name
 
 POINTS_PER_SCRIPT = 48
 RERUN_STOP_FACTOR = 2.0
@@ -20,14 +21,55 @@ RERUN_STOP_FACTOR = 2.0
 # ngspice exits with 0 after an analysis aborts inside a control loop, so
 # the log decides whether a script ran.
 LOG_FAILURE = re.compile(r"error|aborted|too small|singular", re.IGNORECASE)
+LOG_MARKER = re.compile(rf"^{re.escape(MARKER)} (\d+)$")
 
 
 class RunError(Exception):
     """A failed ngspice run or an unreadable result; the command exits with 1."""
 
 
+class AbortedPoints(RunError):
+    """Points charged with a failure line. records holds every point, None where
+    failed (number -> log lines) names it, so a caller can run those points again."""
+
+    def __init__(self, message, records, failed):
+        super().__init__(message)
+        self.records = records
+        self.failed = failed
+
+
 class Interrupted(Exception):
     """The command was asked to stop; no further script starts."""
+
+
+# ------------------------------------------------------------------------------
+# Log scan
+# ------------------------------------------------------------------------------
+
+def charge_failures(lines, count, source):
+    """Failure lines of a script's log, by the index of the point whose marker precedes them.
+
+    A failure line ahead of every marker, or markers that are not exactly 0 to count-1
+    in order, fail the whole script.
+    """
+    charged, current = {}, None
+    for line in lines:
+        text = line.strip()
+        found = LOG_MARKER.match(text)
+        if found:
+            index = int(found.group(1))
+            expected = 0 if current is None else current + 1
+            if index != expected:
+                raise RunError(f"{source}: log marker of point {index} where point {expected} was due")
+            current = index
+        elif LOG_FAILURE.search(text):
+            if current is None:
+                raise RunError(f"{source}: {text}")
+            charged.setdefault(current, []).append(text)
+    last = -1 if current is None else current
+    if last != count - 1:
+        raise RunError(f"{source}: log ends after the marker of point {last} of {count}")
+    return charged
 
 
 # ------------------------------------------------------------------------------
@@ -109,6 +151,7 @@ class Engine:
         self.stopping = False
         self.simulated = 0
         self.cached = 0
+        self.retried = Counter()         # key named by the caller -> points run again
 
     # keys
     def _environment(self, header):
@@ -120,6 +163,15 @@ class Engine:
     def key(self, point):
         return cache.point_key(point.header, point.body, self._environment(point.header), point.reduction)
 
+    # retry count
+    def count_retry(self, *key):
+        with self._lock:
+            self.retried[key] += 1
+
+    def retries(self, *prefix):
+        """Points run again after an abort, over every key that starts with prefix."""
+        return sum(count for key, count in self.retried.items() if key[:len(prefix)] == prefix)
+
     # stopping
     def stop(self):
         """End every ngspice process started here, by its id; start no more."""
@@ -130,7 +182,11 @@ class Engine:
 
     # running
     def run(self, points, stage=""):
-        """Records for every point, in order; a failed point raises RunError."""
+        """Records for every point, in order.
+
+        Points charged with a failure line raise AbortedPoints once every script has
+        run; any other failed point raises RunError.
+        """
         if self.stopping:
             raise Interrupted()
         records = [None] * len(points)
@@ -145,24 +201,23 @@ class Engine:
                 self.cached += 1
 
         scripts = self._scripts([points[number] for number in todo], todo)
-        failures = []
+        errors, charged = [], {}
         progress = self.progress.start(stage, len(scripts))
 
         def work(script):
             if self.stopping:
                 return
             try:
-                results = self._run_script(*script)
+                results, aborted, broken = self._run_script(*script)
             except RunError as error:
-                results = []
-                if not self.stopping:
-                    with self._lock:
-                        failures.append(str(error))
+                results, aborted, broken = [], {}, [str(error)]
             if self.stopping:
                 return
             with self._lock:
                 for number, record in results:
                     records[number] = record
+                charged.update(aborted)
+                errors.extend(broken)
             progress.step()
 
         # Several cells may call run at once; the slots keep ngspice processes at jobs.
@@ -170,8 +225,12 @@ class Engine:
             list(pool.map(work, scripts))
         if self.stopping:
             raise Interrupted()
-        if failures:
-            raise RunError("; ".join(sorted(failures)))
+        messages = [message for _, message in charged.values()]
+        if errors:
+            raise RunError("; ".join(sorted(errors + messages)))
+        if charged:
+            failed = {number: lines for number, (lines, _) in sorted(charged.items())}
+            raise AbortedPoints("; ".join(sorted(messages)), records, failed)
         return records
 
     def _scripts(self, points, numbers):
@@ -187,12 +246,15 @@ class Engine:
     def finish(self):
         self.progress.finish()
 
-    def _ngspice(self, folder, log):
+    def _ngspice(self, folder, console):
+        # The log goes through -o because ngspice block-buffers a redirected stdout
+        # but not stderr, so a plain redirect can put an error line ahead of the
+        # marker echoed before it.
         with self._slots:
             if self.stopping:
                 raise RunError(f"{folder / 'deck.sp'}: not started, the command is stopping")
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env,
-                                       stdout=log, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder, env=self.env,
+                                       stdout=console, stderr=subprocess.STDOUT)
             self._processes.add(process)
             if self.stopping:
                 process.kill()
@@ -202,6 +264,7 @@ class Engine:
                 self._processes.discard(process)
 
     def _run_script(self, header, members):
+        """Parsed points, points charged with a failure line, and messages of broken points."""
         deck = control_deck(header, [point for _, point in members])
         name = hashlib.sha256(deck.encode()).hexdigest()[:16]
         folder = self.build / "runs" / self.label / name
@@ -210,28 +273,37 @@ class Engine:
         folder.mkdir(parents=True)
         shutil.copyfile(self.kit.spiceinit, folder / ".spiceinit")
         (folder / "deck.sp").write_text(deck)
-        log_path = folder / "ngspice.log"
-        with open(log_path, "w") as log:
-            code = self._ngspice(folder, log)
         deck_name = folder / "deck.sp"
+        with open(folder / "console.log", "w") as console:
+            code = self._ngspice(folder, console)
         if code != 0:
             raise RunError(f"{deck_name}: ngspice exited with {code}")
-        for line in log_path.read_text(errors="replace").splitlines():
-            if LOG_FAILURE.search(line):
-                raise RunError(f"{deck_name}: {line.strip()}")
 
-        results = []
+        # Console lines were printed before the log opened, so they precede every marker
+        log_path = folder / "ngspice.log"
+        if not log_path.is_file():
+            raise RunError(f"{deck_name}: ngspice wrote no log")
+        lines = (folder / "console.log").read_text(errors="replace").splitlines()
+        lines += log_path.read_text(errors="replace").splitlines()
+        charged = charge_failures(lines, len(members), deck_name)
+
+        results, aborted, broken = [], {}, []
         for index, (number, point) in enumerate(members):
             wave = folder / wave_name(index)
-            try:
-                columns = read_wrdata(wave, index, point.vectors)
-                record = point.reducer({role: columns[name] for role, name in point.roles.items()})
-            except MeasureError as error:
-                raise RunError(f"{deck_name}: point {index} ({point.label}): {error}") from None
-            self.store.put(point.key, record)
-            results.append((number, record))
+            if index in charged:
+                text = " / ".join(charged[index])
+                aborted[number] = (charged[index], f"{deck_name}: point {index} ({point.label}): {text}")
+            else:
+                try:
+                    columns = read_wrdata(wave, index, point.vectors)
+                    record = point.reducer({role: columns[name] for role, name in point.roles.items()})
+                except MeasureError as error:
+                    broken.append(f"{deck_name}: point {index} ({point.label}): {error}")
+                else:
+                    self.store.put(point.key, record)
+                    results.append((number, record))
             if not self.keep_waves:
-                wave.unlink()
+                wave.unlink(missing_ok=True)
         with self._lock:
             self.simulated += len(results)
-        return results
+        return results, aborted, broken

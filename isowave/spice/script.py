@@ -11,6 +11,7 @@ import numpy as np
 from ..measure import MeasureError
 
 DECKS = Path(__file__).parent / "decks"
+MARKER = "isowave point"
 
 
 def template(name):
@@ -38,9 +39,16 @@ def wave_name(index):
     return f"p{index:05d}.dat"
 
 
+def marker(index):
+    return f"{MARKER} {index}"
+
+
 def control_deck(header, points):
     """Deck text of one script: the shared header and one stanza a point."""
-    stanzas = [point.body.format(index=index, file=wave_name(index)) for index, point in enumerate(points)]
+    # Each stanza echoes its index first, so that the log scan can charge
+    # every failure line to the point that printed it.
+    stanzas = [f"echo {marker(index)}\n" + point.body.format(index=index, file=wave_name(index))
+               for index, point in enumerate(points)]
     control = template("control.sp").format(points="\n".join(stanzas))
     return header.rstrip() + "\n" + control
 

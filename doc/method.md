@@ -6,9 +6,26 @@ Each cell is simulated at each corner from the kit's own netlist (sg13g2_stdcell
 kit's device models (cornerMOSlv.lib, section mos_tt, mos_ss or mos_ff). A control script loads
 the models once and runs one point after another with `alter` and `wrdata`. Every point starts with
 `destroy all`, writes its own file, and carries its index in a column of that file, so a point whose
-analysis aborted cannot hand on the previous point's waveform. The log of every script is scanned
-for "error", "aborted", "too small" and "singular", because ngspice exits with 0 after an aborted
-analysis inside a control loop.
+analysis aborted cannot hand on the previous point's waveform.
+
+Each point echoes a marker with its index before its analysis. ngspice writes the log itself
+(`-o`), which keeps the markers and its error messages in the order they were printed. The log is
+scanned for "error", "aborted", "too small" and "singular", because ngspice exits with 0 after an
+aborted analysis inside a control loop, and each such line is charged to the point whose marker
+precedes it. A line ahead of every marker fails the whole script, and so do markers that do not
+count up from 0 in steps of one. A point with a charged line has failed even when its file is
+whole. The other points of its script are parsed, cached and kept.
+
+A transient point whose analysis aborted is run once more in a script of its own, with its stop
+time one largest step later, because the kit's models can stall on the last step of a run. For
+example, sg13g2_a21oi_1 at hot125 with B1 falling in 18.6 ps into 108 fF and A1A2 = 10 stops with
+"Timestep too small" at 11.63562 ns and settles at 11.63686 ns. A point that aborts twice fails the
+run. The aborted run is never cached, and the retry is cached under its own deck. Note that the
+retry does not cure every stall, because with A1A2 = 01 the same point stalls at both of these stop
+times. The static, DC and AC benches have no retry, so a failed point fails its run with the point
+named. The reflectometry bench keeps its own retry, which runs a stalled reflection again at a step
+a few percent finer. `isowave ecsm` prints the number of points retried after an abort, and each
+cell's record in summary.json gives it as abort_retries.
 
 Two benches are used. Their decks are the templates in isowave/spice/decks/.
 
