@@ -384,6 +384,8 @@ def test_point_stalling_twice_fails_run(a21oi, tmp_path):
 
 @pytest.mark.ngspice
 def test_failed_static_point_fails_its_run_by_name(kit, inv_bench, tmp_path):
+    # Operating points print little, so a block-buffered stdout would hold the
+    # markers back and put the error line ahead of every one of them.
     bench, states = inv_bench
     points = [bench.static_point(state.end_levels(), f"drive {state.label()}", True) for state in states]
     points.insert(1, bench.static_point(states[0].start_levels(), "broken", True))

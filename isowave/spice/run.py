@@ -253,8 +253,8 @@ class Engine:
         with self._slots:
             if self.stopping:
                 raise RunError(f"{folder / 'deck.sp'}: not started, the command is stopping")
-            process = subprocess.Popen(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder, env=self.env,
-                                       stdout=console, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
+                                       env=self.env, stdout=console, stderr=subprocess.STDOUT)
             self._processes.add(process)
             if self.stopping:
                 process.kill()
