@@ -16,6 +16,7 @@ from .script import control_deck, read_wrdata, wave_name
 
 POINTS_PER_SCRIPT = 48
 RERUN_STOP_FACTOR = 2.0
+OFFLINE_LABELS_SHOWN = 5
 
 # ngspice exits with 0 after an analysis aborts inside a control loop, so
 # the log decides whether a script ran.
@@ -90,16 +91,29 @@ class _Stage:
 # Engine
 # ------------------------------------------------------------------------------
 
-class Engine:
-    """Runs points through ngspice control scripts, one corner and shard a script."""
+def _offline_warning(text):
+    # The store's own line promises a new run, which an offline engine never makes
+    sys.stderr.write(text.replace("simulating it again", "no run, the engine is offline") + "\n")
 
-    def __init__(self, kit, build="build", jobs=1, use_cache=True, keep_waves=False, label="runs"):
+
+class Engine:
+    """Runs points through ngspice control scripts, one corner and shard a script.
+
+    An offline engine only reads the store: a point without a record there is a
+    failed run, and no ngspice process is started.
+    """
+
+    def __init__(self, kit, build="build", jobs=1, use_cache=True, keep_waves=False, label="runs", offline=False):
+        if offline and not use_cache:
+            raise ValueError("an offline engine needs its cache")
         self.kit = kit
         self.build = Path(build)
         self.jobs = max(1, int(jobs))
         self.keep_waves = keep_waves
         self.label = label
-        self.store = cache.Store(self.build / "cache", enabled=use_cache)
+        self.offline = offline
+        warn = _offline_warning if offline else None
+        self.store = cache.Store(self.build / "cache", enabled=use_cache, warn=warn)
         self.env = kit.environment()
         self.progress = Progress(label)
         self._environments = {}
@@ -143,6 +157,11 @@ class Engine:
             else:
                 records[number] = record
                 self.cached += 1
+        if self.offline and todo:
+            labels = [points[number].label or "no label" for number in todo]
+            shown = "; ".join(labels[:OFFLINE_LABELS_SHOWN])
+            more = f" and {len(labels) - OFFLINE_LABELS_SHOWN} more" if len(labels) > OFFLINE_LABELS_SHOWN else ""
+            raise RunError(f"{len(labels)} of {len(points)} points have no record in {self.store.folder}: {shown}{more}")
 
         scripts = self._scripts([points[number] for number in todo], todo)
         failures = []
@@ -188,6 +207,8 @@ class Engine:
         self.progress.finish()
 
     def _ngspice(self, folder, log):
+        if self.offline:
+            raise RunError(f"{folder / 'deck.sp'}: not started, the engine is offline")
         with self._slots:
             if self.stopping:
                 raise RunError(f"{folder / 'deck.sp'}: not started, the command is stopping")
