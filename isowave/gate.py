@@ -195,7 +195,8 @@ def main(argv=None):
     try:
         kit, corner, _, build = bench_context(arguments)
         library = LibertyFile(arguments.lib.format(corner=corner.name))
-        check_same_circuit(kit, corner, arguments.cell, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        check_same_circuit(kit, corner, arguments.cell,
+                           os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         records = Path(arguments.records)
         if not (records / "cache").is_dir():
             raise InputError(f"{records} holds no cache")

@@ -277,12 +277,13 @@ def read_energy_tables(library, cell_name):
             continue
         for pin in cell.get_groups("pin"):
             for group in pin.get_groups("internal_power"):
-                key = (str(group["related_pin"]).strip('"'), (str(group["when"]).strip('"') if group.get("when") else None))
+                when = str(group["when"]).strip('"') if group.get("when") else None
                 tables = {}
                 for edge in EDGES:
                     for table in group.get_groups(f"{edge}_power"):
-                        tables[edge] = [[value * unit for value in row] for row in table.get_array("values").tolist()]
-                found[key] = tables
+                        values = table.get_array("values").tolist()
+                        tables[edge] = [[value * unit for value in row] for row in values]
+                found[(str(group["related_pin"]).strip('"'), when)] = tables
     return found
 
 
@@ -295,6 +296,8 @@ def energy_table_rows(arc_states, energy_tables, deck, check, grid):
             raise SecondError(f"{arc_label(arc)} has no internal_power group")
         for edge, values in tables.items():
             mine = [state for state in states if state.output_edge == edge]
+            if not mine:
+                raise SecondError(f"{arc_label(arc)} has a {edge}_power table but no such state")
             _, state = arcmod.slowest((deck[state]["delay"], state) for state in mine)
             table = interpolate(grid.slews, grid.loads, values, check.slew, check.load)
             measured = deck[state]["energy"]
@@ -323,8 +326,8 @@ def swap_rows(states, deck, engine):
         partner = next((other for other in states if other.related_pin == state.related_pin
                         and other.side == state.side and other.input_edge != state.input_edge), None)
         if partner is not None:
-            edges += [engine_row(state, figure, deck[state][figure], engine[partner][figure], bound_base(deck[state], figure))
-                      for figure in FIGURES]
+            edges += [engine_row(state, figure, deck[state][figure], engine[partner][figure],
+                                 bound_base(deck[state], figure)) for figure in FIGURES]
         figures.append(engine_row(state, "delay", deck[state]["delay"], engine[state]["slew"]))
         figures.append(engine_row(state, "slew", deck[state]["slew"], engine[state]["delay"]))
     return edges, figures
@@ -376,8 +379,8 @@ def second_cell(engine, kit, corner, library, cell_name, header, netlist, folder
         except SecondError as error:
             raise SecondError(f"{path / 'deck.sp'}: {error}") from None
 
-    rows = [engine_row(state, figure, mine[state][figure], theirs[state][figure], bound_base(mine[state], figure))
-            for state in states for figure in FIGURES]
+    rows = [engine_row(state, figure, mine[state][figure], theirs[state][figure],
+                       bound_base(mine[state], figure)) for state in states for figure in FIGURES]
     tables = read_timing_tables(library, cell_name)
     rows += table_rows(arc_states, tables, mine, check, grid)
     energy_rows = energy_table_rows(arc_states, read_energy_tables(library, cell_name), mine, check, grid)
