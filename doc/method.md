@@ -187,3 +187,102 @@ The pin capacitance is that of the kit's typ25 Liberty. Its comparisons are list
 
 The same bench writes the fanout_tree net's pi model with C1 and C2 exchanged, and with R doubled.
 Each must miss both 2% bounds, and the bench prints by how much.
+
+## 8. Second simulation
+
+The check-point bench (`python3 -m isowave.gate`) does not simulate. It builds every check point
+of the written grid as characterisation builds it, with the kit's models, and reads the record of
+that point from the build's cache through an engine that starts no ngspice run. A point without a
+record fails the bench and is named in its message. The records were simulated on the kit's
+netlist, so the bench first checks that the sign-off's subcircuit of the cell, its cornerMOSlv.lib
+section and its temperature are the same, and exits with 2 where they are not. The Liberty gives
+index values to six digits, while the records are keyed by the exact points that refinement added,
+so each added value is replaced by the one interval mean or geometric midpoint of two other values
+of its axis that prints the same.
+
+A fault in measure.py would then move the written tables and the check records together, and the
+sign-off re-simulates neither energy nor the out-of-swing bump. The second simulation
+(`python3 -m isowave.second`) therefore runs one check point of every arc state in a plain ngspice
+deck of its own, measured by ngspice's `meas` statements, with the sign-off's models and netlist.
+The point is the arithmetic centre of the grid cell at the middle slew and load intervals (interval
+(n - 2) / 2, rounded down and counted from zero, on an axis of n points). The deck has the input
+ramp, load, stop time, largest step and reltol (1e-4) of characterisation's point, and its side
+pins are DC sources. Its figures are defined below.
+
+| figure | deck | definition |
+|---|---|---|
+| delay | `meas tran ... trig ... targ`, last crossings | input_threshold_pct of the input to output_threshold_pct of the output |
+| slew | `meas tran ... trig ... targ` on the output, last crossings | between the slew thresholds, divided by slew_derate_from_library |
+| internal energy | `meas tran ... integ i(vvdd)` over the run, `meas ... when` at the input's 50%, `op` at the end and start vectors | vdd times the supply charge, less the start vector's supply current up to the input's 50% crossing and the end vector's after it (times vdd), less C vdd² on a rising output |
+| bump | `meas ... when` at the output's last 50% crossing, then `min` or `max` of the output up to it | excursion beyond the starting rail |
+
+A `meas` that fails, a line with "error", "aborted", "too small" or "singular", and a value that is
+missing, printed twice or not a number fail the bench. Each figure is compared twice, as listed
+below. The records are read through the build's cache, and a point whose key has changed (after an
+edit of measure.py, for example) is simulated again with the code at hand.
+
+| comparison | bound |
+|---|---|
+| delay and slew of the records | 0.25% of the deck's figure, or 0.1 ps |
+| internal energy of the records | 0.2% of the deck's supply energy of the edge (vdd times the supply charge), or 0.05 fJ |
+| bump of the records | 2% of the deck's figure, or 0.5 mV |
+| written delay and slew tables at the point, against the slowest state of the arc and edge | 5% or 2 ps |
+
+The energy bound is a share of the supply energy because ngspice's `integ` does not sum trapezoids
+over the time points, as measure.py does. On a rising output the internal energy is the small
+difference of two large numbers, and the two integrals of the same current differed by up to 0.05%
+of the supply energy (buf_8 at cold_m40 into 415 fF, 1.0% of its internal energy).
+
+The differences below were measured on sg13g2_inv_2, sg13g2_buf_8 and sg13g2_nand3_1. Each is the
+worst over the cell's arc states, and each use of bound is the worst over the figures.
+
+| cell | corner | delay (fs) | slew (fs) | energy (aJ) | bump (µV) | use of bound, records (%) | use of bound, tables (%) |
+|---|---|---|---|---|---|---|---|
+| inv_2 | cold_m40 | 3 | 3 | 1.0 | 0.3 | 1.1 | 34.9 |
+| inv_2 | typ25 | 4 | 4 | 4.7 | 0.0 | 6.6 | 34.0 |
+| inv_2 | hot125 | 12 | 5 | 11.1 | 0.0 | 19.3 | 42.4 |
+| inv_2 | hot150 | 32 | 2 | 8.8 | 0.3 | 15.3 | 41.9 |
+| buf_8 | cold_m40 | 20 | 39 | 379.3 | 0.2 | 24.9 | 14.4 |
+| buf_8 | typ25 | 23 | 25 | 7.5 | 0.1 | 1.0 | 19.1 |
+| buf_8 | hot125 | 14 | 27 | 45.3 | 0.2 | 14.6 | 13.8 |
+| buf_8 | hot150 | 33 | 39 | 35.2 | 0.1 | 5.6 | 13.9 |
+| nand3_1 | cold_m40 | 16 | 86 | 9.6 | 148.2 | 29.6 | 43.8 |
+| nand3_1 | typ25 | 29 | 151 | 20.1 | 239.1 | 47.8 | 24.4 |
+| nand3_1 | hot125 | 8 | 44 | 11.7 | 109.0 | 21.8 | 4.0 |
+| nand3_1 | hot150 | 14 | 40 | 11.3 | 154.9 | 31.0 | not compared |
+
+nand3_1 differs most because its held side pins are DC sources in the deck, while characterisation
+holds them with pulse sources whose breakpoints change the time steps. With pulse sources in the
+deck, its worst slew at typ25 (C falling) agreed with the record in every printed digit
+(147.7092 ps). nand3_1 at
+hot150 was measured on the check point of its hot125 grid, because its hot150 characterisation
+stopped at an unsettled point (A rising at 2.507 ns into 300 fF) and wrote no library.
+
+The bounds can tell a swapped edge or a swapped figure at every one of these points. Compared with
+the record of the other edge of the same pin and side state, the least use of bound was 558% for
+delay (buf_8 at hot150), 5299% for slew (inv_2 at cold_m40), 1095% for energy (buf_8 at cold_m40)
+and 365% for bump (buf_8 at cold_m40), except for the bump of nand3_1 B at cold_m40, whose two
+edges lie 0.09 mV apart (13%). Delay compared with slew used at least 285% (nand3_1 at typ25). A
+factor of 2 in any figure misses its bound at these points, except in the internal energy of
+nand3_1 A falling at typ25, which at 0.030 fJ lies below the 0.05 fJ floor.
+
+The written energy tables, interpolated at the same points, lay within 0.26 fJ of the deck (buf_8
+at cold_m40, rising output, 0.7%). The largest share was 14.6% on a falling output of nand3_1 at
+typ25 whose energy is 0.030 fJ. A comparison of the energy tables at these points within 5% or
+0.1 fJ would have used at most 47% of that bound (inv_2 at cold_m40, falling output, 0.068 fJ of
+-2.876 fJ). This was measured at one point a state, so it is proposed and not applied.
+
+The planted fault tests/faults/measure_reference_shift.patch times the input crossings from the
+start of the input ramp, 10 ps into the run. Applied to a copy of the project and its build at
+hot125, it moved the delay use of bound from 0.004% to 3645% (inv_2), from 0.002% to 1322%
+(buf_8) and from 1.3% to 1818% (nand3_1), and the sign-off reported it caught by the inv_2 delay
+row.
+
+The figures above were made with the commands below. The libraries came from
+`isowave ecsm LIST --corner CORNER -o build/lib --jobs 2` (inv_2, buf_8 and nand3_1 at cold_m40,
+typ25 and hot125, inv_2 and buf_8 at hot150). Both benches ran under
+`signoff run CONFIG --only spec -j 1`, with a configuration over the four corners of
+isowave.limits.toml that holds them as [[bench]] entries:
+
+    python3 -m isowave.gate --cell CELL --lib build/lib/isowave_sg13g2_{corner}.lib --records build
+    python3 -m isowave.second --cell CELL --lib build/lib/isowave_sg13g2_{corner}.lib --records build --jobs 2
