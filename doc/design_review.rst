@@ -292,8 +292,7 @@ and passes after the fix.
 --------------------------------
 
 The second turn of the plan's review (budgets after the first library) is listed below. Its parts
-belong to the issue of sg13g2_nand3_1 and the simulation budget, and each stands on the open-items
-list until that issue builds it.
+were built with sg13g2_nand3_1 and the simulation budget.
 
 .. list-table::
    :header-rows: 1
@@ -309,30 +308,45 @@ list until that issue builds it.
        SIGNOFF FAIL for every other corner.
      - serious
      - Two more locked limits files, hot.limits.toml and corners.limits.toml (copied, committed),
-       each for one CI configuration.
-     - not built yet; open item review3:14:split_configurations
+       each included by one CI configuration, signoff/hot.toml and signoff/corners.toml, while
+       signoff/isowave.toml keeps all four corners for ``make release``. The benches of each cell
+       and model are kept once, in signoff/parts/, and included where they apply.
+     - both CI configurations run whole in .ci/run; ``make release``;
+       tests/test_configurations.py (cells, corners and benches of each configuration)
    * - R15
      - The CI budget held only if the multi-input cells need no added points.
      - serious
-     - A budget per stage, sized from the first multi-input cells.
-     - not built yet; open item review3:15:stage_budget
+     - A budget per stage, measured from build/ci-stages.tsv of a clean-clone CI run pinned to
+       two cores, with the transients per side state of every cell and corner.
+     - doc/results.md, CI budget and check-point tables; tests/test_results.py budget cases
    * - R16
      - With check points read from characterisation's records, nothing re-simulates the ECSM
        crossings, the bump or the energy.
      - serious
-     - One deck per side state and corner at one check point, measured by ngspice ``meas``.
-     - not built yet; open item review3:16:second_simulation
+     - SECOND_FIX
+     - SECOND_COVER
    * - R17
      - The log scan fails a whole script, so an abort retry cannot keep its good points.
      - serious
-     - Point markers in the log, each failure line charged to its point.
-     - not built yet; open item review3:17:abort_retry
+     - Each stanza echoes a marker with its index, every failure line is charged to the point
+       whose marker precedes it, and a line before every marker fails the script. A failed point
+       is run once more alone at its stop time plus one largest step, and fails if it aborts
+       again. The real case does not reproduce exactly: with A1A2 = 01 the point stalls at
+       11.63562 ns and again one step later and settles at 11.63810 ns, and with A1A2 = 10 it
+       stalls at 11.63562 ns and settles one step later. Stop times off the step grid stalled in
+       12 of 20 probes, and none of 24 at whole multiples of the step, so stop times are rounded
+       up to whole steps as well.
+     - tests/test_retry.py::test_stalled_point_settles_one_step_later,
+       test_point_stalling_twice_fails_run, test_failure_before_every_marker_fails_script,
+       test_failure_is_charged_to_preceding_marker and the garbled-marker cases
    * - R18
      - Dropping the geometric midpoint misses a bend inside a wide interval.
      - serious
-     - Every interval keeps its geometric midpoint beside its arithmetic mean.
-     - tests/test_grid.py (check-point tests); the synthetic bend test is open item
-       review3:18:bend_test
+     - Every interval is checked at its arithmetic mean, and an interval wider than 2:1 at its
+       geometric midpoint as well. Cell centres are arithmetic.
+     - tests/test_grid.py::test_bend_inside_a_wide_interval_is_seen (4.9% at the mean, 5.6% at
+       the geometric midpoint), test_bend_miss_adds_the_geometric_midpoint and
+       test_geometric_midpoint_only_past_two_to_one; the counts per kind in doc/results.md
    * - M6
      - Pin capacitance depends on the bench point.
      - minor
@@ -347,4 +361,101 @@ list until that issue builds it.
      - hot150 has no shipped table.
      - minor
      - The sign-off's reference check names it as not compared.
-     - the sign-off's note in every CI run ("corner hot150 was not compared")
+     - the sign-off's note in every CI run of signoff/corners.toml ("corner hot150 was not
+       compared")
+
+5. Review of the drive and net revision
+---------------------------------------
+
+The third turn of the plan's review (drive models that reproduce their own benches, and the net
+revision) is listed below. The drive rows wait for the issue that rebuilds the drive model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R19
+     - inv_2 at hot125 draws +6.42 fC from VDD on the rising output and gives back 1.82 fC on the
+       falling one, while a model whose capacitors all return to VSS draws about 3.9 fC and nothing
+       on the falling edge.
+     - serious
+     - Each capacitor of the model returns on VDD and VSS in the shares that ``.ac`` measures, with
+       10% on the rail that charges the load and 10% or 1 fC on the other.
+     - not built yet; the drive issue that makes the model reproduce its benches
+   * - R20
+     - A pull-up table in absolute voltages settles at 1.08 V with VDD at 1.188 V.
+     - serious
+     - Tables referenced to their own rail, with the gate axis to 1.1 times vdd.
+     - not built yet; the same drive issue
+   * - R21
+     - Once the output capacitance comes from ``.ac``, the planted buf_8 fault loses its target.
+     - serious
+     - The value written at the rail is the reflectometry fit's, and the fault scales it.
+     - the buf_8 fault of signoff/parts/drive_buf_8.toml today; the new form waits for the same
+       drive issue
+   * - R22
+     - inv_2 and buf_8 at four corners take 13.6 minutes of drive against 5 budgeted.
+     - serious
+     - CI's drive sample is inv_2 at every corner and buf_8 at hot125, and the release runs both at
+       every corner.
+     - ``make drive`` in .ci/run, ``make release``; the drive stage in doc/results.md
+   * - R23
+     - B-source tables cannot reach five times the speed of the netlist.
+     - minor
+     - The table's form is left open, and the target is a benchmark figure.
+     - not built yet; open item brief:benchmark
+   * - R24
+     - A net with no ``*RES`` failed the reach and dangling checks and gave 0/0 for C2 and R.
+     - minor
+     - Such a net is lumped, with C1 = y1 and R = C2 = 0, compared on y1 only.
+     - isowave/net/reduce.py keeps a single node's C1 alone; the net issue that reads a routed
+       design finishes the checks
+
+6. Review of the grid and sample revision
+-----------------------------------------
+
+The fourth turn of the plan's review withdrew a rule that stopped refinement at a step and replaced
+the order in which cells leave CI's sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R25
+     - A step rule named a step on xnor2_1 that came from the default group following its
+       slowest-delay state, and left the cell out.
+     - serious
+     - The step rule is withdrawn, and each table of a default group is the worst of its own
+       figure.
+     - not built yet; the issue of a21oi_1 and mux2_1
+   * - R26
+     - The step test read kinks as steps and let real steps through a round.
+     - minor
+     - Withdrawn with R25.
+     - no run needed
+   * - R27
+     - Per-group points could make a default group faster than a ``when`` group.
+     - serious
+     - A point added to a ``when`` group is added to the default group of the same pin.
+     - not built yet; the issue of a21oi_1 and mux2_1 (no cell of the library has ``when`` groups
+       yet)
+   * - R28
+     - Dropping cells from the end of a fixed order removed the cheapest cell first.
+     - serious
+     - Cells leave CI's sample by measured cost, after the work inside cells is cut.
+     - the budget table of doc/results.md; no cell has left the sample
+   * - R29
+     - The order had no floor, so xnor2_1 and its fault could leave CI.
+     - serious
+     - inv_2, buf_8, nand3_1, a21oi_1 and xnor2_1 never leave the sample.
+     - the budget table of doc/results.md; signoff/hot.toml holds every built cell
