@@ -35,6 +35,11 @@ ENGINE_BOUNDS = {
     "bump":   (0.02,   0.5e-3),
 }
 
+# Written energy table at the check point against the deck: bilinear lookup of an
+# energy table errs as delay does, and 0.1 fJ covers the small edges, where a factor
+# of 2 still shows on the edges of tenths of a fJ and more
+ENERGY_TABLE_BOUND = (0.05, 0.1e-15)
+
 # Printed units of the differences
 UNITS = {"delay": ("ps", 1e12), "slew": ("ps", 1e12), "energy": ("fj", 1e15), "bump": ("mv", 1e3)}
 
@@ -288,7 +293,7 @@ def read_energy_tables(library, cell_name):
 
 
 def energy_table_rows(arc_states, energy_tables, deck, check, grid):
-    """Written energy tables at the check point against the deck, reported with no bound."""
+    """Written energy tables at the check point against the deck, within 5% or 0.1 fJ."""
     rows = []
     for arc, states in arc_states:
         tables = energy_tables.get((arc.related_pin, arc.when))
@@ -301,9 +306,11 @@ def energy_table_rows(arc_states, energy_tables, deck, check, grid):
             _, state = arcmod.slowest((deck[state]["delay"], state) for state in mine)
             table = interpolate(grid.slews, grid.loads, values, check.slew, check.load)
             measured = deck[state]["energy"]
+            share, floor = ENERGY_TABLE_BOUND
+            limit = max(share * abs(measured), floor)
             rows.append({"state": f"{arc_label(arc)} {edge}", "figure": "table_energy", "deck": measured,
-                         "other": table, "difference": table - measured, "bound": float("nan"),
-                         "ratio": float("nan")})
+                         "other": table, "difference": table - measured, "bound": limit,
+                         "ratio": abs(table - measured) / limit})
     return rows
 
 
@@ -413,6 +420,7 @@ def figure_lines(result):
     lines.append(f"second_energy_table_rows = {len(energy)}")
     lines.append(f"second_energy_table_difference_fj = {1e15 * max(abs(row['difference']) for row in energy):.6f}")
     lines.append(f"second_energy_table_difference_pct = {max(share(row) for row in energy):.4f}")
+    lines.append(f"second_energy_table_use_of_bound_pct = {100 * max(row['ratio'] for row in energy):.3f}")
 
     for figure in FIGURES:
         rows = [row for row in result.edge_swaps if row["figure"] == figure]

@@ -217,6 +217,20 @@ def test_table_without_its_edge_state_fails():
         second.table_rows([(spec, states)], tables, deck, second.check_point(grid), grid)
 
 
+@pytest.mark.parametrize("deck, offset, passes", [
+    (10e-15, 0.49e-15, True), (10e-15, 0.51e-15, False), (10e-15, -0.51e-15, False),
+    (1e-15, 0.099e-15, True), (1e-15, 0.101e-15, False)])
+def test_energy_table_bound_is_five_percent_or_a_tenth_fj(deck, offset, passes):
+    spec, states = non_unate_arc()
+    grid = Grid((1.0, 3.0), (10.0, 30.0))
+    figures = {state: {"delay": 80e-12, "energy": 0.0} for state in states}
+    figures[states[0]] = {"delay": 100e-12, "energy": deck}
+    tables = {("A", None): {"rise": [[deck + offset] * 2] * 2}}
+    rows = second.energy_table_rows([(spec, states)], tables, figures, second.check_point(grid), grid)
+    assert len(rows) == 1
+    assert (rows[0]["ratio"] <= 1.0) is passes
+
+
 # ------------------------------------------------------------------------------
 # Decks of inv_2 at hot125 against the engine
 # ------------------------------------------------------------------------------
@@ -288,6 +302,7 @@ def test_bench_prints_its_figures(small_library, monkeypatch, capsys):
     for figure in second.FIGURES:
         assert 0.0 <= float(figures[f"second_{figure}_use_of_bound_pct"]) <= 100.0
     assert int(figures["second_table_rows"]) == 4
+    assert 0.0 <= float(figures["second_energy_table_use_of_bound_pct"]) <= 100.0
     assert int(figures["second_simulated_points"]) == 0
 
 
