@@ -323,8 +323,19 @@ were built with sg13g2_nand3_1 and the simulation budget.
      - With check points read from characterisation's records, nothing re-simulates the ECSM
        crossings, the bump or the energy.
      - serious
-     - SECOND_FIX
-     - SECOND_COVER
+     - The check-point bench reads characterisation's records through an offline engine, which
+       starts no ngspice process, after checking that the sign-off's netlist, model section and
+       temperature are the ones the records hold. For every arc state and corner, one check point
+       (the centre of the middle grid cell) runs in a plain deck of its own, measured by ngspice
+       ``meas`` statements, and its delay, slew, internal energy and bump are compared with the
+       records (0.25% or 0.1 ps, 0.2% of the supply energy or 0.05 fJ, 2% or 0.5 mV) and with the
+       written delay, slew and energy tables (5% or 2 ps, 5% or 0.1 fJ). ECSM crossings join it
+       with the waveforms.
+     - spec rows CELL_second_delay, _slew, _energy, _bump, _table and _energy_table of
+       signoff/parts/lib_*.toml at every corner; [[fault]] measure_reference_shift
+       (tests/faults/measure_reference_shift.patch, every delay 10 ps long, caught by
+       nand3_1_second_delay); tests/test_second.py (bound edges, factor of 2, swapped edges and
+       figures, hand energy, garbled and missing measures) and tests/test_gate.py (offline reads)
    * - R17
      - The log scan fails a whole script, so an abort retry cannot keep its good points.
      - serious
