@@ -12,11 +12,58 @@ from .spice.script import Point, template
 RAMP_START = 10e-12              # input ramp starts after this delay
 SELF_LOAD_ESTIMATE = 10e-15      # output capacitance of the cell, for stop times only
 STOP_SETTLE_FACTOR = 5.0         # output time constants after the ramp
-STOP_MARGIN = 150e-12           # covers an inner stage that the estimate leaves out
-STEPS_PER_EDGE = 25              # largest time step: the faster edge over this count
-SMALLEST_STEP = 0.25e-12
+STOP_MARGIN = 150e-12            # covers an inner stage that the estimate leaves out
 PROBE_OPEN = 1e15
 PROBE_SHORT = 1e-3
+
+# Time step
+RELTOL = 1e-4
+STEP_SELF_LOAD = 5e-15           # output capacitance of the cell, for the step only
+STEPS_PER_EDGE = 25
+SMALLEST_STEP = 0.25e-12
+STEP_DIGITS = 3                  # significant digits of the largest step
+
+# Reference of the step study
+REFERENCE_RELTOL = 1e-5
+REFERENCE_STEPS_PER_EDGE = 100
+
+
+def largest_step(full, load, resistance):
+    """Largest time step from the full input ramp, the load and vdd over the drive current.
+
+    The output edge gets STEPS_PER_EDGE steps. A ramp shorter than one such step is left
+    to ngspice, which breaks the step at both of its corners. A longer ramp gets
+    STEPS_PER_EDGE steps of its own, because a ramp of one to eight steps moved delays
+    by up to 10% of the bound against the step study's reference.
+    """
+    edge = (load + STEP_SELF_LOAD) * resistance / STEPS_PER_EDGE
+    step = edge if full <= edge else min(edge, full / STEPS_PER_EDGE)
+    return max(SMALLEST_STEP, step)
+
+
+def reference_step(full, load, resistance):
+    return min(full, (load + SELF_LOAD_ESTIMATE) * resistance) / REFERENCE_STEPS_PER_EDGE
+
+
+def round_step(value):
+    """Step cut to STEP_DIGITS significant digits, never up."""
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"time step {value!r} is not a positive number")
+    exponent = math.floor(math.log10(value)) - STEP_DIGITS + 1
+    digits = math.floor(value / 10.0 ** exponent)
+    while float(f"{digits}e{exponent}") > value:
+        digits -= 1
+    return float(f"{digits}e{exponent}")
+
+
+def whole_steps(value, step, origin=0.0):
+    """value rounded up to origin plus a whole number of steps."""
+    count = max(0, math.ceil((value - origin) / step))
+    while origin + count * step < value:
+        count += 1
+    while count > 0 and origin + (count - 1) * step >= value:
+        count -= 1
+    return origin + count * step
 
 
 def kit_models(corner):
@@ -25,6 +72,11 @@ def kit_models(corner):
 
 def _number(value):
     return f"{value:.6e}"
+
+
+def _stop_number(value):
+    # Twelve digits keep the stop a whole number of steps after the ramp in the deck text
+    return f"{value:.11e}"
 
 
 def spice_ports(kit, cell):
@@ -39,7 +91,7 @@ def vector_key(levels):
 class CellBench:
     """Decks for one cell at one corner: the related pin ramps, side pins are held."""
 
-    def __init__(self, kit, corner, cell, models=None, library=None):
+    def __init__(self, kit, corner, cell, models=None, library=None, reltol=RELTOL, step_rule=largest_step):
         self.kit = kit
         self.corner = corner
         self.cell = cell
@@ -53,13 +105,14 @@ class CellBench:
             raise ValueError(f"{cell.name}: one output pin is handled, not {len(cell.outputs)}")
         self.output = next(iter(cell.outputs))
 
+        self.step_rule = step_rule
         self.models = models or kit_models(corner)
         sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)" for pin in cell.inputs)
         fields = dict(cell=cell.name, corner=corner.name, models=self.models,
                       temp=f"{corner.temp:g}", vdd=f"{self.vdd:g}", sources=sources,
                       ports=spice_ports(kit, cell), output=self.output.lower())
-        self.transient_header = template("transient.sp").format(**fields)
-        self.static_header = template("dc.sp").format(**fields)
+        self.transient_header = template("transient.sp").format(**fields, reltol=f"{reltol:g}")
+        self.static_header = template("dc.sp").format(**fields, reltol=f"{RELTOL:g}")
 
         # Supply current at each input vector with the output open, filled by the
         # static script and taken as the leakage of the transients
@@ -111,11 +164,18 @@ class CellBench:
 
     # transient points
     def stop_time(self, slew, load, edge, drive_current):
+        """Stop time and largest step."""
         full = self.full_ramp(slew, edge)
-        settle = (load + SELF_LOAD_ESTIMATE) * self.vdd / drive_current
+        resistance = self.vdd / drive_current
+        settle = (load + SELF_LOAD_ESTIMATE) * resistance
+        t_max = round_step(self.step_rule(full, load, resistance))
         t_stop = RAMP_START + full + STOP_SETTLE_FACTOR * settle + STOP_MARGIN
-        t_max = max(SMALLEST_STEP, min(full, settle) / STEPS_PER_EDGE)
-        return t_stop, t_max
+
+        # The stop is a whole number of steps after the ramp's end. On a quiet tail ngspice
+        # stepped at the ramp's end plus an odd number of half steps (xnor2_1, typ25, 2507 ps
+        # into 1 fF), and a stop on that grid aborted 1e-24 s short of it, timestep too small.
+        ramp_end = float(_number(RAMP_START)) + float(_number(full))
+        return whole_steps(t_stop, t_max, ramp_end), t_max
 
     def transient_point(self, state, slew, load, t_stop, t_max):
         full = self.full_ramp(slew, state.input_edge)
@@ -130,7 +190,7 @@ class CellBench:
         label = f"{state.label()} slew={slew:.4g} load={load:.4g}"
         body = template("transient_point.sp").format(
             label=label, alters="\n".join(alters), load=_number(load), index="{index}", file="{file}",
-            tstep=_number(t_max), tstop=_number(t_stop), tmax=_number(t_max), vectors=" ".join(vectors))
+            tstep=_number(t_max), tstop=_stop_number(t_stop), tmax=_number(t_max), vectors=" ".join(vectors))
         roles = {"time": "time", "vin": vectors[0], "vout": vectors[1], "ivdd": vectors[2], "iin": vectors[3]}
 
         # The window is read back from the stanza's own figures, so that the cache key covers it

@@ -1,7 +1,7 @@
 * isowave transient bench: {cell} at {corner}
 {models}
 .temp {temp}
-.option reltol=1e-4
+.option reltol={reltol}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
