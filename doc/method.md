@@ -187,3 +187,138 @@ The pin capacitance is that of the kit's typ25 Liberty. Its comparisons are list
 
 The same bench writes the fanout_tree net's pi model with C1 and C2 exchanged, and with R doubled.
 Each must miss both 2% bounds, and the bench prints by how much.
+
+## 8. Time step
+
+Every transient runs with a largest time step fixed before the run. It is set from the full input
+ramp t_r (rail to rail), the load C_L and the drive resistance R, which is vdd over the static
+bench's drive current at vdd/2. The output edge alone would take a step of t_e = (C_L + 5 fF) R / 25.
+The step is t_e where the ramp is no longer than t_e, and the smaller of t_e and t_r / 25 otherwise.
+It is never below 0.25 ps and is cut, never rounded up, to three significant digits. reltol is 1e-4.
+
+The 5 fF stands in for the cell's own output capacitance. The 10 fF that the stop time assumes
+overstates a light-load output edge by up to 3.5 times (sg13g2_xnor2_1 at hot150, 329.4 ps into
+1 fF, slews 46 ps against an estimate of 160 ps). At 7 steps an edge the slew moved by up to 17%
+of its bound. A ramp shorter than one step is left to ngspice, which cuts the step at both of the
+ramp's corners. A ramp of one to eight steps moved delays by up to 10% of the bound, so a longer ramp
+gets 25 steps of its own.
+
+The stop time is estimated as the ramp's start (10 ps) plus t_r, five times (C_L + 10 fF) R and
+150 ps. It is then rounded up to the end of the ramp plus a whole number of steps. Counting the
+steps from the end of the ramp, rather than from time zero, avoids an abort. On sg13g2_xnor2_1 at
+typ25 (2507.4 ps into 1 fF, step 0.944 ps) ngspice stepped at the end of the ramp plus an odd
+number of half steps once the output was quiet. Each of 16 stops tried on that grid aborted with
+"Timestep too small" 1.2e-24 s short of the end, and each of 16 stops a whole number of steps after
+the end of the ramp ran through. A stop counted from time zero falls on that grid whenever the end of
+the ramp lies on a half step, which it did in the reference runs of two cells at typ25.
+
+### 8.1 Reference and rule
+
+The step policy is checked against a reference run of the same points at reltol 1e-5, with a step of
+min(t_r, (C_L + 10 fF) R) / 100 and the same stop estimate. That step is a quarter of the step used
+before this policy, which was min(t_r, (C_L + 10 fF) R) / 25 and at least 0.25 ps. The points are
+every arc state of the cell at the first, middle and last index of each axis of the shipped grid,
+nine points in all, which hold the grid's corners and centre. The rule is that no delay or slew of
+the policy lies further from the reference than 10% of its bound (5% or 2 ps of the reference
+figure) at any of these points, for every cell at every corner.
+
+The study is run by `python3 -m isowave.steps --cell CELL --corner CORNER --jobs N`, which prints
+each figure's shift as a share of its bound and the lines below. It can also run as a sign-off bench
+command, where it takes the sign-off's models and netlist. It exits with 1 when a run fails or
+nothing is compared.
+
+| figure | meaning |
+|---|---|
+| largest_shift_use_of_bound_pct | largest shift of a delay or slew, as a share of its bound, in % |
+| largest_delay_shift_use_of_bound_pct, largest_slew_shift_use_of_bound_pct | the same for one figure |
+| compared | delay and slew figures compared |
+| over_rule | figures that moved by more than 10% of their bound |
+| policy_transients, reference_transients | transients simulated, reruns included |
+| policy_largest_steps, reference_largest_steps | stop times over largest steps, summed over the points |
+| policy_seconds, reference_seconds | wall time of the runs |
+
+### 8.2 Candidates
+
+The candidates below were each run by the study with `--policy NAME --jobs 1 --cache`, which takes
+the reference from the cache after its first run and simulates the policy every time. Three studies
+shared the machine with other work, so the time is a guide only. The step in use timed at 422 s and
+475 s in two runs. The largest-step count follows from the stop times and steps alone, so it is
+exact, and it is summed over the nine points of all 23 cell and corner pairs. faster/12 to settle4/25
+were run at cold_m40 and hot150 only (9 pairs), and edge3f/4/25 at cold_m40 only, where each misses
+the rule or comes near it. Their time is left out, because their policy runs took some points from
+the cache.
+
+| candidate | step | pairs | largest shift, % of bound | where | largest steps (millions) | policy time (s) |
+|---|---|---|---|---|---|---|
+| landed | min(t_r, (C_L + 10 fF) R) / 25 | 23 | 16.8 | xnor2_1 hot125, slew, 329.4 ps, 1 fF | 2.94 | 763 |
+| faster/12 | min(t_r, (C_L + 10 fF) R) / 12 | 9 | 71.1 | xnor2_1 hot150, slew, 329.4 ps, 1 fF | 1.41 | |
+| faster/8 | min(t_r, (C_L + 10 fF) R) / 8 | 9 | 117.2 | mux2_1 hot150, slew, 329.4 ps, 1 fF | 0.94 | |
+| output/25 | sqrt(t_r (C_L + 10 fF) R) / 25 | 9 | 412.3 | mux2_1 hot150, slew, 2507.4 ps, 1 fF | 0.49 | |
+| settle/25 | (C_L + 10 fF) R / 25 | 9 | 16.4 | mux2_1 hot150, delay, 329.4 ps, 300 fF | 0.60 | |
+| settle/20 | (C_L + 10 fF) R / 20 | 9 | 25.4 | a21oi_1 hot150, slew, 18.6 ps, 1 fF | 0.49 | |
+| settle4/25 | min(4 t_r, (C_L + 10 fF) R) / 25 | 9 | 10.5 | xnor2_1 hot150, slew, 329.4 ps, 1 fF | 1.13 | |
+| edge3f/4/25 | min(4 t_r, (C_L + 3 fF) R) / 25 | 5, cold_m40 | 9.1 | xnor2_1 cold_m40, delay, 329.4 ps, 300 fF | 1.73 | |
+| edge5f/1/25 | min(t_r, (C_L + 5 fF) R) / 25 | 23 | 4.7 | xnor2_1 hot125, slew, 329.4 ps, 1 fF | 3.23 | 846 |
+| ramp3f/25/25 | as in use, with 3 fF | 23 | 4.5 | xnor2_1 hot125, delay, 2507.4 ps, 300 fF | 1.56 | 551 |
+| ramp5f/25/12 | as in use, with t_r / 12 for a longer ramp | 23 | 6.9 | mux2_1 cold_m40, delay, 329.4 ps, 300 fF | 1.06 | 411 |
+| in use | t_e, or min(t_e, t_r / 25) for a ramp longer than t_e | 23 | 4.7 | xnor2_1 hot125, slew, 329.4 ps, 1 fF | 1.28 | 475 |
+
+The step in use was kept because it is the cheapest candidate within half of the rule everywhere.
+ramp5f/25/12 spans 17% fewer steps but measured within the spread of the time, and it uses 69% of
+the rule where the step in use uses 47%. The landed step breaks the rule at hot125 and hot150 on
+light loads, so a step that is nowhere finer than it cannot meet the rule there.
+
+### 8.3 Step in use, by cell and corner
+
+The largest shift of the step in use, as a share of the bound, is given below for every cell and
+corner, with the wall time of the policy's and the reference's transients on one core. The figures
+were made by `python3 -m isowave.steps --cell CELL --corner CORNER --jobs 1 --cache`, three studies
+at a time, each with an empty cache.
+
+| cell | corner | largest shift, % of bound | figure and point | policy time (s) | reference time (s) |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | cold_m40 | 2.60 | delay, 18.6 ps, 600 fF | 6.9 | 17.2 |
+| sg13g2_buf_8 | cold_m40 | 2.38 | slew, 2507.4 ps, 518.4 fF | 18.0 | 82.5 |
+| sg13g2_nand3_1 | cold_m40 | 2.86 | slew, 2507.4 ps, 300 fF | 19.5 | 81.1 |
+| sg13g2_a21oi_1 | cold_m40 | 3.26 | delay, 18.6 ps, 300 fF | 26.0 | 121.8 |
+| sg13g2_mux2_1 | cold_m40 | 3.29 | delay, 2507.4 ps, 300 fF | 102.8 | 272.9 |
+| sg13g2_xnor2_1 | cold_m40 | 3.17 | slew, 2507.4 ps, 64.8 fF | 29.3 | 154.4 |
+| sg13g2_inv_2 | typ25 | 2.56 | slew, 2507.4 ps, 600 fF | 3.8 | 11.7 |
+| sg13g2_buf_8 | typ25 | 2.21 | slew, 2507.4 ps, 518.4 fF | 11.4 | 43.3 |
+| sg13g2_nand3_1 | typ25 | 3.99 | delay, 18.6 ps, 64.8 fF | 6.1 | 59.5 |
+| sg13g2_a21oi_1 | typ25 | 3.45 | delay, 18.6 ps, 300 fF | 14.1 | 129.3 |
+| sg13g2_mux2_1 | typ25 | 3.61 | slew, 2507.4 ps, 64.8 fF | 50.2 | 208.9 |
+| sg13g2_xnor2_1 | typ25 | 3.11 | slew, 2507.4 ps, 64.8 fF | 16.9 | 142.4 |
+| sg13g2_inv_2 | hot125 | 1.90 | slew, 329.4 ps, 129.6 fF | 3.1 | 12.2 |
+| sg13g2_buf_8 | hot125 | 2.29 | slew, 2507.4 ps, 518.4 fF | 14.9 | 42.0 |
+| sg13g2_nand3_1 | hot125 | 2.81 | delay, 18.6 ps, 64.8 fF | 5.8 | 110.3 |
+| sg13g2_a21oi_1 | hot125 | 4.06 | delay, 18.6 ps, 64.8 fF | 13.1 | 147.1 |
+| sg13g2_mux2_1 | hot125 | 3.66 | slew, 2507.4 ps, 64.8 fF | 34.4 | 242.1 |
+| sg13g2_xnor2_1 | hot125 | 4.69 | slew, 329.4 ps, 1 fF | 15.0 | 203.9 |
+| sg13g2_inv_2 | hot150 | 2.99 | slew, 329.4 ps, 129.6 fF | 3.8 | 13.2 |
+| sg13g2_buf_8 | hot150 | 2.28 | slew, 2507.4 ps, 518.4 fF | 13.3 | 48.4 |
+| sg13g2_nand3_1 | hot150 | not compared | | | |
+| sg13g2_a21oi_1 | hot150 | 3.74 | delay, 18.6 ps, 64.8 fF | 12.1 | 183.2 |
+| sg13g2_mux2_1 | hot150 | 3.33 | slew, 2507.4 ps, 64.8 fF | 39.6 | 273.0 |
+| sg13g2_xnor2_1 | hot150 | 4.10 | delay, 2507.4 ps, 300 fF | 14.6 | 227.5 |
+
+sg13g2_nand3_1 at hot150 was not compared, under any candidate. Its A rising edge with B and C high
+at 2507.4 ps into 300 fF is a failed run, because the settling test of section 2 holds the supply
+current's last tenth, 4.2 nA of leakage, against 1% of its peak, 392 nA, and the output had settled
+to 20 uV.
+
+### 8.4 Time of a library
+
+`isowave ecsm CELLS --corner hot125 --jobs 1 --no-cache` was timed on a list of one cell, with the
+step used before and with the step in use, the two runs of a cell side by side. Both made the same grid, the same
+2464 and 4992 check rows and the same worst check point, and simulated the same number of points.
+
+| cell | grid | points simulated | worst check point, use of bound | step used before (s) | step in use (s) |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | 9x13 | 1480 | 66% | 98 | 98 |
+| sg13g2_nand3_1 | 9x9 | 2994 | 71% | 804 | 492 |
+
+inv_2 gains no time. Its grid adds six loads from 2.6 fF to 23.9 fF, where the 5 fF self load
+makes the step up to 1.8 times finer, and that takes back what the fast ramps into large loads
+save. Counted in largest steps over its grid and check points, the step in use spans 5% fewer than
+the step used before, with 47% more at loads below 20 fF and 33% fewer above.
