@@ -74,14 +74,18 @@ def run_settled(engine, bench, jobs_list, stage="", least_stops=None, keep_unset
     stops = []
     for number, (state, slew, load, drive) in enumerate(jobs_list):
         t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
-        if least_stops is not None:
-            t_stop = max(t_stop, least_stops[number])
+        if least_stops is not None and least_stops[number] > t_stop:
+            t_stop = bench.whole_stop(least_stops[number], t_max, slew, state.input_edge)
         stops.append((t_stop, t_max))
     records, stops = _run_retrying(engine, bench, jobs_list, stops, stage)
 
     again = [number for number, record in enumerate(records) if not record["settled"]]
     if again:
-        longer = [(RERUN_STOP_FACTOR * stops[number][0], stops[number][1]) for number in again]
+        longer = []
+        for number in again:
+            state, slew, _, _ = jobs_list[number]
+            t_stop, t_max = stops[number]
+            longer.append((bench.whole_stop(RERUN_STOP_FACTOR * t_stop, t_max, slew, state.input_edge), t_max))
         rerun, longer = _run_retrying(engine, bench, [jobs_list[number] for number in again], longer,
                                       f"{stage} reruns".strip())
         for position, (number, record) in enumerate(zip(again, rerun)):

@@ -501,10 +501,12 @@ def test_unsettled_output_reruns_at_twice_stop(kit, bench, states, tmp_path):
     engine = CountingEngine(kit, build=tmp_path, jobs=1)
     state = states["rise"]
     record = ecsm.run_settled(engine, bench, [(state, SLEW, LOAD, 0.75e-3)])[0]
-    t_stop, _ = bench.stop_time(SLEW, LOAD, state.input_edge, 0.75e-3)
-    assert engine.calls == [[pytest.approx(t_stop, rel=1e-6, abs=0)], [pytest.approx(2 * t_stop, rel=1e-6, abs=0)]]
+    t_stop, t_max = bench.stop_time(SLEW, LOAD, state.input_edge, 0.75e-3)
+    longer = bench.whole_stop(2 * t_stop, t_max, SLEW, state.input_edge)
+    assert 2 * t_stop <= longer < 2 * t_stop + t_max
+    assert engine.calls == [[pytest.approx(t_stop, rel=1e-6, abs=0)], [pytest.approx(longer, rel=1e-9, abs=0)]]
     assert record["settled"]
-    assert record["t_stop"] == pytest.approx(2 * t_stop, rel=1e-6, abs=0)
+    assert record["t_stop"] == pytest.approx(longer, rel=1e-9, abs=0)
 
 
 @pytest.mark.ngspice
@@ -514,9 +516,10 @@ def test_output_short_of_top_level_reruns_at_twice_stop(kit, bench, states, tmp_
     engine = CountingEngine(kit, build=tmp_path, jobs=1)
     state = states["rise"]
     record = ecsm.run_settled(engine, bench, [(state, SLEW, LOAD, 1e-3)])[0]
-    t_stop, _ = bench.stop_time(SLEW, LOAD, state.input_edge, 1e-3)
+    t_stop, t_max = bench.stop_time(SLEW, LOAD, state.input_edge, 1e-3)
     assert record["settled"]
-    assert record["t_stop"] == pytest.approx(2 * t_stop, rel=1e-6, abs=0)
+    assert record["t_stop"] == pytest.approx(bench.whole_stop(2 * t_stop, t_max, SLEW, state.input_edge),
+                                             rel=1e-9, abs=0)
 
 
 @pytest.mark.ngspice

@@ -359,12 +359,13 @@ def test_offline_engine_reads_the_rerun_at_twice_the_stop_time(monkeypatch, tmp_
     slew, load, drive = 18.6e-12, 1e-15, 1e-4
     t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
     first = bench.transient_point(state, slew, load, t_stop, t_max)
-    again = bench.transient_point(state, slew, load, 2 * t_stop, t_max)
+    longer = bench.whole_stop(2 * t_stop, t_max, slew, state.input_edge)
+    again = bench.transient_point(state, slew, load, longer, t_max)
     assert first.label == again.label
 
     engine = Engine(kit, tmp_path, offline=True)
     engine.store.put(engine.key(first), {"t_stop": t_stop, "v_out_end": 0.5, "settled": False})
-    settled = {"t_stop": 2 * t_stop, "v_out_end": 0.0, "settled": True, "in": {}, "out": {},
+    settled = {"t_stop": longer, "v_out_end": 0.0, "settled": True, "in": {}, "out": {},
                "q_vdd": 0.0, "q_in_ramp": 0.0, "bump": 0.0}
     engine.store.put(engine.key(again), settled)
     count = NgspiceCount(monkeypatch)
