@@ -117,10 +117,20 @@ They are listed below.
 | signoff/isowave.toml | every cell of cells.txt | all four | `make release` |
 
 Each configuration names each corner's written library and includes the project's own benches
-from signoff/parts/: the check points of every cell's tables, the drive models, the net bench and
-the planted faults. One is run with
+from signoff/parts/, listed below. One configuration is run with
 
     PATH=$PWD/.venv/bin:$PATH signoff run signoff/hot.toml
+
+| bench | command | compares |
+|---|---|---|
+| lib_CELL | `python3 -m isowave.gate` | written tables against characterisation's records at every check point, read from the cache with no simulation |
+| second_CELL | `python3 -m isowave.second` | one check point of every arc state in a meas deck of its own, against the records and the written tables |
+| drive_CELL | `python3 -m isowave.drive.check` | drive macromodel against the transistor netlist |
+| net | `python3 -m isowave.net.bench` | Elmore delay, moments and pi models against ngspice and OpenSTA |
+| steps_CELL (release only) | `python3 -m isowave.steps` | the step policy against a reference at reltol 1e-5 and a quarter of the former step |
+
+The planted faults are the buf_8 output capacitance scaled by 1000, the pi model's capacitors
+exchanged, and the input crossings of measure.py timed from the start of the ramp.
 
 Parts of the plan that are not built yet stand in signoff/pending, one row each. CI prints that
 list and fails if a row there names an accuracy gate.
