@@ -345,13 +345,15 @@ were built with sg13g2_nand3_1 and the simulation budget.
        again. The real case does not reproduce exactly: with A1A2 = 01 the point stalls at
        11.63562 ns and again one step later and settles at 11.63810 ns, and with A1A2 = 10 it
        stalls at 11.63562 ns and settles one step later. Stop times off the step grid stalled in
-       12 of 20 probes, and none of 24 at whole multiples of the step. Stop times, reruns
-       included, are therefore rounded up to a whole number of largest steps counted from the end
-       of the input ramp, not from time zero as the plan says: on xnor2_1 at typ25 ngspice stepped
-       at the ramp's end plus odd half steps, and each of 16 stops on that grid aborted.
+       12 of 20 probes. Once the output is quiet ngspice steps on a grid of whole steps from the
+       end of the input ramp or half a step after it, and a stop on either grid aborted in 11 of 12
+       (buf_8 at cold_m40, a21oi_1 at hot125) and 12 of 16 (xnor2_1 at typ25) probes. Stop times,
+       reruns included, are therefore rounded up to the end of the ramp plus a quarter step plus
+       whole steps, where none of 136 such probes aborted, rather than to whole steps from time
+       zero as the plan says.
      - tests/test_retry.py::test_stalled_point_settles_one_step_later,
-       test_point_stalling_twice_fails_run, tests/test_steps.py (stops in whole steps after the
-       ramp), test_failure_before_every_marker_fails_script,
+       test_point_stalling_twice_fails_run, tests/test_steps.py::
+       test_stop_off_the_step_grid_runs_where_the_grid_stalls and the stop-time cases, test_failure_before_every_marker_fails_script,
        test_failure_is_charged_to_preceding_marker and the garbled-marker cases
    * - R18
      - Dropping the geometric midpoint misses a bend inside a wide interval.

@@ -22,6 +22,7 @@ STEP_SELF_LOAD = 5e-15           # output capacitance of the cell, for the step 
 STEPS_PER_EDGE = 25
 SMALLEST_STEP = 0.25e-12
 STEP_DIGITS = 3                  # significant digits of the largest step
+STOP_PHASE = 0.25                # stops lie this share of a step off the step grid
 
 # Reference of the step study
 REFERENCE_RELTOL = 1e-5
@@ -174,14 +175,17 @@ class CellBench:
         return self.whole_stop(t_stop, t_max, slew, edge), t_max
 
     def whole_stop(self, t_stop, t_max, slew, edge):
-        """A stop time rounded up to a whole number of largest steps after the ramp's end.
+        """A stop time rounded up to the ramp's end plus a quarter and a whole number of
+        largest steps.
 
-        On a quiet tail ngspice stepped at the ramp's end plus an odd number of half steps
-        (xnor2_1, typ25, 2507 ps into 1 fF), and a stop on that grid aborted 1e-24 s short
-        of it, timestep too small. Reruns and known stop times are rounded the same way.
+        On a quiet tail ngspice steps on a grid of largest steps that starts at the ramp's
+        end (buf_8 at cold_m40, a21oi_1 at hot125) or half a step after it (xnor2_1 at
+        typ25), and a stop on that grid aborts 1e-24 s short of it, timestep too small.
+        A quarter step off both, no stop aborted. Reruns and known stops are rounded the
+        same way.
         """
         ramp_end = float(_number(RAMP_START)) + float(_number(self.full_ramp(slew, edge)))
-        return whole_steps(t_stop, t_max, ramp_end)
+        return whole_steps(t_stop, t_max, ramp_end + STOP_PHASE * t_max)
 
     def transient_point(self, state, slew, load, t_stop, t_max):
         full = self.full_ramp(slew, state.input_edge)

@@ -226,7 +226,7 @@ def ramp_end(words_of_alter):
 @pytest.mark.parametrize("slew, load, drive", [
     (18.6e-12, 1e-15, 0.3e-3), (18.6e-12, 600e-15, 0.3e-3), (2507e-12, 1e-15, 0.3e-3),
     (329.4e-12, 129.6e-15, 0.27e-3), (2507e-12, 600e-15, 1e-5)])
-def test_stop_time_is_whole_steps_after_the_ramp_in_the_deck(setup, slew, load, drive):
+def test_stop_time_is_a_quarter_off_whole_steps_after_the_ramp_in_the_deck(setup, slew, load, drive):
     _, corner, _, bench = setup
     t_stop, t_max = bench.stop_time(slew, load, "rise", drive)
     full = bench.full_ramp(slew, "rise")
@@ -239,20 +239,22 @@ def test_stop_time_is_whole_steps_after_the_ramp_in_the_deck(setup, slew, load, 
     words = tran_line(point).split()
     ramp = next(line for line in point.body.splitlines() if line.startswith("alter @va")).split()
     printed_stop, printed_step = Decimal(words[2]), Decimal(words[4])
-    assert (printed_stop - ramp_end(ramp)) % printed_step == 0
+    assert (printed_stop - ramp_end(ramp) - printed_step / 4) % printed_step == 0
     assert printed_stop >= Decimal(repr(estimate))
     assert float(printed_step) == t_max
 
 
 def test_stop_time_just_past_a_whole_step(setup, monkeypatch):
-    # The margin is set so that the estimate lands a hair past 3590 steps of 0.1 ps after the ramp
+    # The margin is set so that the estimate lands a hair past 3590 steps of 0.1 ps after the
+    # ramp's end and its quarter step
     _, _, _, bench = setup
     bench = CellBench(bench.kit, bench.corner, bench.cell, step_rule=lambda full, load, resistance: 0.1e-12)
     full = bench.full_ramp(SLEW, "rise")
-    end = benches.RAMP_START + full
+    ramp_end = benches.RAMP_START + full
+    end = ramp_end + 0.25 * 0.1e-12
     drive = (LOAD + benches.SELF_LOAD_ESTIMATE) * bench.vdd / 1e-12
     for steps_past, expected in ((3590.0, 3590), (3590.0 + 1e-6, 3591), (3589.999, 3590)):
-        margin = end + steps_past * 0.1e-12 - (end + benches.STOP_SETTLE_FACTOR * 1e-12)
+        margin = end + steps_past * 0.1e-12 - (ramp_end + benches.STOP_SETTLE_FACTOR * 1e-12)
         monkeypatch.setattr(benches, "STOP_MARGIN", margin)
         t_stop, t_max = bench.stop_time(SLEW, LOAD, "rise", drive)
         assert t_max == 0.1e-12
@@ -331,6 +333,33 @@ def test_rerun_and_known_stops_are_whole_steps_after_the_ramp(setup):
     ramp_end = float(f"{benches.RAMP_START:.6e}") + float(f"{bench.full_ramp(slew, 'rise'):.6e}")
     for wanted in (2 * t_stop, t_stop + 0.3 * t_max, t_stop + t_max * (1 + 1e-9)):
         stop = bench.whole_stop(wanted, t_max, slew, "rise")
-        steps = (stop - ramp_end) / t_max
+        steps = (stop - ramp_end) / t_max - 0.25
         assert stop >= wanted and stop - wanted < t_max
         assert steps == pytest.approx(round(steps), rel=0, abs=1e-6)
+
+
+@pytest.mark.ngspice
+def test_stop_off_the_step_grid_runs_where_the_grid_stalls(tmp_path):
+    # a21oi_1 at hot125, B1 rising in 640.8 ps into 4.837 fF with A1A2 = 10: a stop on the
+    # step grid after the ramp's end aborted in 11 of 12 probes, a quarter step off it in none
+    from isowave import arcs, ecsm
+    from isowave.kit import Kit
+    from isowave.spice.run import AbortedPoints
+
+    kit = Kit("ihp-sg13g2")
+    corner = kit.corner("hot125", REPOSITORY / "signoff" / "isowave.limits.toml")
+    cell = kit.shipped(corner).cell("sg13g2_a21oi_1")
+    bench = CellBench(kit, corner, cell)
+    state = next(state for arc in cell.arcs for state in arcs.arc_states(cell, arc)
+                 if state.label() == "B1:rise>Y:fall:A11A20")
+    slew, load = 640.8e-12, 4.837e-15
+    engine = Engine(kit, build=tmp_path, jobs=2, use_cache=False)
+    drive = ecsm.drive_currents(engine, bench, [state])[state]
+    t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)
+    on_grid = t_stop - benches.STOP_PHASE * t_max
+
+    (record,) = engine.run([bench.transient_point(state, slew, load, t_stop, t_max)])
+    assert record["settled"]
+    with pytest.raises(AbortedPoints) as stalled:
+        engine.run([bench.transient_point(state, slew, load, on_grid, t_max)])
+    assert any("too small" in line for line in stalled.value.failed[0])

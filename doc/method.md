@@ -327,13 +327,21 @@ ramp's corners. A ramp of one to eight steps moved delays by up to 10% of the bo
 gets 25 steps of its own.
 
 The stop time is estimated as the ramp's start (10 ps) plus t_r, five times (C_L + 10 fF) R and
-150 ps. It is then rounded up to the end of the ramp plus a whole number of steps. Counting the
-steps from the end of the ramp, rather than from time zero, avoids an abort. On sg13g2_xnor2_1 at
-typ25 (2507.4 ps into 1 fF, step 0.944 ps) ngspice stepped at the end of the ramp plus an odd
-number of half steps once the output was quiet. Each of 16 stops tried on that grid aborted with
-"Timestep too small" 1.2e-24 s short of the end, and each of 16 stops a whole number of steps after
-the end of the ramp ran through. A stop counted from time zero falls on that grid whenever the end of
-the ramp lies on a half step, which it did in the reference runs of two cells at typ25.
+150 ps. It is then rounded up to the end of the ramp plus a quarter step plus a whole number of
+steps, and a rerun at twice the stop time is rounded the same way. Once the output is quiet,
+ngspice steps on a grid of whole steps that starts at the end of the ramp or half a step after it,
+and a stop on that grid aborts with "Timestep too small" about 1e-24 s short of the end. The
+aborts seen on each grid are listed below, with those a quarter step off both grids.
+
+| point | grid of the quiet tail | stops on the grid that aborted | a quarter step off |
+|---|---|---|---|
+| sg13g2_xnor2_1 at typ25, A falling with B low or B falling with A low, 2507.4 ps into 1 fF | half steps | 12 of 16 | 0 of 16 |
+| sg13g2_buf_8 at cold_m40, A falling, 1885.2 ps into 312 fF | whole steps | 11 of 12 | 0 of 12 |
+| sg13g2_a21oi_1 at hot125, B1 rising with A1A2 = 10, 640.8 ps into 4.837 fF | whole steps | 11 of 12 | 0 of 12 |
+
+The other six arc states of xnor2_1 at that point, and the six of a21oi_1 B1 at 18.6 ps into
+108 fF at hot125, ran through at all 288 stops tried on the two grids and a quarter step off
+them. The probes ran from /tmp scripts on the engine at commit f3f1fd7 and later.
 
 ### 9.1 Reference and rule
 
