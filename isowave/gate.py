@@ -186,20 +186,30 @@ def print_worst(rows, checked):
         print(f"worst_{name}_error_ps = {1e12 * max(abs(row['error']) for row in mine):.3f}")
 
 
-def main(argv=None):
-    parser = bench_parser("python3 -m isowave.gate")
+def library_parser(program):
+    """Bench options with the written Liberty and the build folder of its records."""
+    parser = bench_parser(program)
     parser.add_argument("--lib", required=True, help="written Liberty; {corner} is replaced")
     parser.add_argument("--records", default="build", metavar="DIR",
                         help="build folder whose cache holds characterisation's records")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def records_folder(arguments):
+    records = Path(arguments.records)
+    if not (records / "cache").is_dir():
+        raise InputError(f"{records} holds no cache")
+    return records
+
+
+def main(argv=None):
+    arguments = library_parser("python3 -m isowave.gate").parse_args(argv)
     try:
         kit, corner, _, build = bench_context(arguments)
         library = LibertyFile(arguments.lib.format(corner=corner.name))
         check_same_circuit(kit, corner, arguments.cell,
                            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        records = Path(arguments.records)
-        if not (records / "cache").is_dir():
-            raise InputError(f"{records} holds no cache")
+        records = records_folder(arguments)
         engine = Engine(kit, records, arguments.jobs, label="gate", offline=True)
         rows = check_cell(engine, kit, corner, library, arguments.cell)
         engine.finish()

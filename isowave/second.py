@@ -18,7 +18,7 @@ from . import measure
 from .benches import RAMP_START, CellBench, spice_ports
 from .ecsm import EDGES, bound, drive_currents, run_settled
 from .files import write_atomic
-from .gate import bench_context, bench_parser, recorded_grid
+from .gate import bench_context, library_parser, recorded_grid, records_folder
 from .grid import MEAN
 from .kit import InputError, LibertyFile
 from .liberty.tables import interpolate, read_timing_tables
@@ -444,20 +444,13 @@ def write_rows(path, rows):
 
 
 def main(argv=None):
-    parser = bench_parser("python3 -m isowave.second")
-    parser.add_argument("--lib", required=True, help="written Liberty; {corner} is replaced")
-    parser.add_argument("--records", default="build", metavar="DIR",
-                        help="build folder whose cache holds characterisation's records")
-    arguments = parser.parse_args(argv)
+    arguments = library_parser("python3 -m isowave.second").parse_args(argv)
     try:
         kit, corner, _, build = bench_context(arguments)
         library = LibertyFile(arguments.lib.format(corner=corner.name))
         if arguments.cell not in library.cell_names():
             raise InputError(f"cell {arguments.cell} is not in {library.path}")
-        records = Path(arguments.records)
-        if not (records / "cache").is_dir():
-            raise InputError(f"{records} holds no cache")
-        engine = Engine(kit, records, arguments.jobs, label="second")
+        engine = Engine(kit, records_folder(arguments), arguments.jobs, label="second")
         result = second_cell(engine, kit, corner, library, arguments.cell, os.environ["SIGNOFF_HEADER"],
                              os.environ["SIGNOFF_NETLIST"], build / "second", arguments.jobs)
         engine.finish()

@@ -86,7 +86,6 @@ class LibertyWriter:
         self._put(1, f"default_operating_conditions : {name};")
         for result in results:
             grid = result.grid
-            count = f"{len(grid.slews)}x{len(grid.loads)}"
             for kind, variable in (("delay", "input_net_transition"), ("power", "input_transition_time")):
                 group = "lu_table_template" if kind == "delay" else "power_lut_template"
                 self._put(1, f"{group} ({self._template(kind, result)}) {{")
