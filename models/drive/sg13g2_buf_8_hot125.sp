@@ -3,7 +3,7 @@
 * output capacitance     7.559 fF               reflectometry, 50 ohm line
 * branch resistance      3801 ohm, not written  reflectometry, 50 ohm line
 * branch capacitance     2.93 fF, at the output reflectometry, 50 ohm line
-* capacitance scale      0.7395                 transition fit
+* capacitance scale      0.7396                 transition fit
 * input capacitance      6 fF                   NLDM transient bench, median over the grid, less the Miller part
 * stage 1 I-V curves     20                     drive DC bench, current sweeps
 * stage 1 Miller         3.067 fF               .ac, gate driven and node held
@@ -11,13 +11,13 @@
 * internal scale         1.134                  transition fit
 * stage 2 I-V curves     20                     drive DC bench, current sweeps
 * stage 2 Miller         7.745 fF               .ac, gate driven and node held
-* lag, input fall        1.702 ps               transition fit on the grid transients
+* lag, input fall        1.717 ps               transition fit on the grid transients
 * lag, input rise        0.001 ps               transition fit on the grid transients
 .subckt sg13g2_buf_8 X A VDD VSS
 * input pin
-cin A VSS 6.000165e-15
+cin A VSS 6.000056e-15
 * first gate: the related pin through a lag
-blag VSS gate i = 5.002575130e-01 * (v(A) - v(gate)) + 4.996698486e-01 * abs(v(A) - v(gate))
+blag VSS gate i = 5.001429493e-01 * (v(A) - v(gate)) + 4.995603838e-01 * abs(v(A) - v(gate))
 clag gate VSS 1.000000e-15
 rlag gate VSS 1e12
 * stage 1 (A to net1): static current, bilinear in gate and node
@@ -42,8 +42,8 @@ bstage1 VSS stage1 i = 0
 + + pwl(v(gate), -100,0, 0.766804775,0, 0.871200169,1, 0.975600072,0, 100,0) * pwl(v(stage1), -0.10793,0.000152684, -0.0482489,6.41302e-05, 0.00215867,-3.42297e-06, 0.0470396,-5.42398e-05, 0.0925125,-9.44396e-05, 0.143682,-0.000126869, 0.20768,-0.00015311, 0.299534,-0.000174788, 0.458812,-0.000194844, 0.759638,-0.000217463, 1.18648,-0.000240794)
 + + pwl(v(gate), -100,0, 0.871200169,0, 0.975600072,1, 1.08,0, 100,0) * pwl(v(stage1), -0.107935,0.000192011, -0.026376,4.34632e-05, 0.0323323,-5.18491e-05, 0.0859265,-0.000122433, 0.143013,-0.000178317, 0.211101,-0.000223113, 0.303077,-0.000259249, 0.449249,-0.000289758, 0.719669,-0.000319899, 1.18666,-0.000352995)
 + + pwl(v(gate), -100,0, 0.975600072,0, 1.08,1, 100,1) * pwl(v(stage1), -0.107984,0.000229508, -0.00871749,1.61985e-05, 0.0529478,-0.00010115, 0.110502,-0.000189675, 0.172413,-0.000260588, 0.246316,-0.000318047, 0.344842,-0.000364774, 0.495167,-0.000403884, 0.755461,-0.000440187, 1.18797,-0.000477155)
-cstage1 stage1 VSS 1.200323e-14
-cmiller1 A stage1 3.477654e-15
+cstage1 stage1 VSS 1.200257e-14
+cmiller1 A stage1 3.477461e-15
 * stage 2 (net1 to X): static current, bilinear in gate and node
 bstage2 VSS X i = 0
 + + pwl(v(stage1), -100,1, 6.73830768e-07,1, 0.104396742,0, 100,0) * pwl(v(X), -0.1062,0.00111037, 0.28782,0.00100964, 0.526715,0.000908947, 0.685426,0.000792489, 0.80392,0.000651041, 0.902491,0.000476981, 0.993138,0.000260835, 1.08524,-1.30148e-05, 1.18793,-0.000367035)
@@ -66,7 +66,7 @@ bstage2 VSS X i = 0
 + + pwl(v(stage1), -100,0, 0.766811477,0, 0.871206846,1, 0.975602567,0, 100,0) * pwl(v(X), -0.107938,0.000407195, -0.0482534,0.000171034, 0.00215616,-9.12016e-06, 0.0470384,-0.000144639, 0.0925145,-0.00025185, 0.143685,-0.00033833, 0.207687,-0.00040831, 0.299547,-0.000466123, 0.458832,-0.000519604, 0.759649,-0.000579919, 1.18637,-0.000642119)
 + + pwl(v(stage1), -100,0, 0.871206846,0, 0.975602567,1, 1.07999968,0, 100,0) * pwl(v(X), -0.10795,0.000512106, -0.0263795,0.000115918, 0.0323334,-0.00013827, 0.0859306,-0.000326503, 0.143024,-0.000475541, 0.21112,-0.000595002, 0.303112,-0.000691366, 0.449325,-0.000772727, 0.71984,-0.000853111, 1.18699,-0.000941382)
 + + pwl(v(stage1), -100,0, 0.975602567,0, 1.07999968,1, 100,1) * pwl(v(X), -0.107928,0.000611693, -0.00869053,4.30494e-05, 0.0529509,-0.000269744, 0.110486,-0.000505739, 0.172376,-0.000694804, 0.246242,-0.000847999, 0.344698,-0.00097259, 0.494853,-0.00107686, 0.754723,-0.00117361, 1.18636,-0.00127211)
-cmiller2 stage1 X 5.727448e-15
+cmiller2 stage1 X 5.728297e-15
 * output capacitance
-cout X VSS 2.029133e-15
+cout X VSS 2.029434e-15
 .ends
