@@ -278,9 +278,9 @@ worst over the cell's arc states, and each use of bound is the worst over the fi
 nand3_1 differs most because its held side pins are DC sources in the deck, while characterisation
 holds them with pulse sources whose breakpoints change the time steps. With pulse sources in the
 deck, its worst slew at typ25 (C falling) agreed with the record in every printed digit
-(147.7092 ps). nand3_1 at
-hot150 was measured on the check point of its hot125 grid, because its hot150 characterisation
-stopped at an unsettled point (A rising at 2.507 ns into 300 fF) and wrote no library.
+(147.7092 ps). nand3_1 at hot150 was not compared in this run, because its hot150
+characterisation then stopped at an unsettled point (A rising at 2.507 ns into 300 fF). The
+settling rule of section 2 has taken that point since.
 
 The bounds can tell a swapped edge or a swapped figure at every one of these points. Compared with
 the record of the other edge of the same pin and side state, the least use of bound was 558% for
@@ -294,7 +294,9 @@ The written energy tables, interpolated at the same points, lay within 0.26 fJ o
 at cold_m40, rising output, 0.7%). The largest share was 14.6% on a falling output of nand3_1 at
 typ25 whose energy is 0.030 fJ. A comparison of the energy tables at these points within 5% or
 0.1 fJ would have used at most 47% of that bound (inv_2 at cold_m40, falling output, 0.068 fJ of
--2.876 fJ). This was measured at one point a state, so it is proposed and not applied.
+-2.876 fJ). That comparison is applied as the energy_table row of every cell, because without it
+nothing compares the written energy of each edge apart (the sign-off compares each pin's rise plus
+fall energy within a factor of 1.35).
 
 The planted fault tests/faults/measure_reference_shift.patch times the input crossings from the
 start of the input ramp, 10 ps into the run. Applied to a copy of the project and its build at
@@ -302,7 +304,9 @@ hot125, it moved the delay use of bound from 0.004% to 3645% (inv_2), from 0.002
 (buf_8) and from 1.3% to 1818% (nand3_1), and the sign-off reported it caught by the inv_2 delay
 row.
 
-The figures above were made with the commands below. The libraries came from
+The figures above were made at commit 624533c, before the step policy of section 9 and the
+settling rule of section 2 changed the records, with the commands below. The figures of the
+latest CI run and release are in doc/results.md. The libraries came from
 `isowave ecsm LIST --corner CORNER -o build/lib --jobs 2` (inv_2, buf_8 and nand3_1 at cold_m40,
 typ25 and hot125, inv_2 and buf_8 at hot150). Both benches ran under
 `signoff run CONFIG --only spec -j 1`, with a configuration over the four corners of
