@@ -177,19 +177,46 @@ def signoff_lines(reports, number):
         "",
         f"## {number}. Sign-off",
         "",
-        "Each configuration's verdict and figures are listed below: the corner medians against the",
-        "kit's tables and the figures of the project's own benches.",
+        "Each configuration's verdict is given below with the corner medians against the kit's tables,",
+        "each row of the project's own benches as the sign-off printed it (the worst corner, with the",
+        "range over the corners), and each planted fault.",
     ]
     for name, report in reports.items():
         figures = report.get("figures", {})
+        checks = report.get("checks", {})
         lines += [
             "",
             f"The verdict of signoff/{name}.toml was {report.get('verdict', 'missing')}.",
             "",
-            "| figure | value |",
+            "| row | result |",
             "|---|---|",
         ]
-        lines += [f"| {key} | {figures[key]:.4g} |" for key in sorted(figures)]
+        lines += [f"| {key} | {figures[key]:.4g} |" for key in sorted(figures) if not key.startswith("spec.")]
+        for check in ("spec", "faults"):
+            for item in checks.get(check, {}).get("items", []):
+                lines.append(f"| {check}: {item['name']} | {item['status']}: {item['text']} |")
+    return lines
+
+
+def step_lines(reports, number):
+    """The step rule of the release, from its step benches."""
+    items = [item for item in reports.get("isowave", {}).get("checks", {}).get("spec", {}).get("items", [])
+             if item["name"].endswith("_step_rule")]
+    if not items:
+        return []
+    lines = [
+        "",
+        f"## {number}. Step policy",
+        "",
+        "The step policy is held against a reference at reltol 1e-5 and a quarter of the former step",
+        "at fixed points: every arc state at the first, middle and last index of each axis of the",
+        "shipped grid, nine points a state. No delay or slew may move by more than 10% of its bound.",
+        "The largest shift of each cell over the four corners of the release is listed below.",
+        "",
+        "| row | result |",
+        "|---|---|",
+    ]
+    lines += [f"| {item['name']} | {item['status']}: {item['text']} |" for item in items]
     return lines
 
 
@@ -207,9 +234,9 @@ def render(summary, reports, models, ci_seconds, ci_command, note="", drive=(), 
         "",
         "## 1. Library figures",
         "",
-        f"The figures below were made on {today} at commit {commit}{dirty} by `make lib`",
-        "(`isowave ecsm`), `make release` where a corner is not in CI's sample, and",
-        f"{configurations or 'no sign-off'}.",
+        f"The figures below were made on {today} at commit {commit}{dirty} by `isowave ecsm`, run by",
+        "`make lib` in CI or by `make release`, whichever built the folder named on the command line,",
+        f"and by {configurations or 'no sign-off'}.",
         "The worst check-point error is the largest error of a delay or slew table against",
         "ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.",
         "The kit median is the median of |own - kit| / kit over the delay and slew entries of",
@@ -267,6 +294,10 @@ def render(summary, reports, models, ci_seconds, ci_command, note="", drive=(), 
         number += 1
     lines += signoff_lines(reports, number)
     number += 1
+    steps = step_lines(reports, number)
+    if steps:
+        lines += steps
+        number += 1
     lines += [
         "",
         f"## {number}. CI time",

@@ -198,3 +198,22 @@ def test_page_gives_the_release(tmp_path):
     assert "`make release JOBS=8` took 30.0 minutes" in text
     assert "signoff/isowave.toml ended SIGNOFF PASS" in text
     assert "The verdict of signoff/hot.toml was SIGNOFF PASS." in text
+
+
+def test_page_gives_the_step_rule_and_faults(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    checks = {"spec": {"items": [{"name": "inv_2_step_rule", "status": "pass", "text": "2.9 % (at most 10) at hot150"},
+                                 {"name": "inv_2_checked", "status": "pass", "text": "1148 (at least 1)"}]},
+              "faults": {"items": [{"name": "pi_capacitor_swap", "status": "pass", "text": "caught by spec:x"}]}}
+    reports = {"isowave": {"verdict": "SIGNOFF PASS", "figures": {"spec.inv_2_checked": 1148.0}, "checks": checks}}
+    text = results.render(summary(), reports, {"hot125": tmp_path}, None, "ci")
+    assert "## 3. Step policy" in text
+    assert "| inv_2_step_rule | pass: 2.9 % (at most 10) at hot150 |" in text
+    assert "| faults: pi_capacitor_swap | pass: caught by spec:x |" in text
+    assert "| spec.inv_2_checked |" not in text
+
+
+def test_page_without_step_benches_has_no_step_section(tmp_path):
+    write_reference(tmp_path, [("sg13g2_inv_2", 110, 100)])
+    text = results.render(summary(), {"hot": {"figures": {}}}, {"hot125": tmp_path}, None, "ci")
+    assert "Step policy" not in text

@@ -3,8 +3,9 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-20 at commit 98b81be by `make lib`
-(`isowave ecsm cells.txt -o build/lib`) and `signoff run signoff/isowave.toml`.
+The figures below were made on 2026-12-20 at commit d9d25c5 by `isowave ecsm`, run by
+`make lib` in CI or by `make release`, whichever built the folder named on the command line,
+and by `signoff run signoff/isowave.toml`, `signoff run signoff/hot.toml`, `signoff run signoff/corners.toml`.
 The worst check-point error is the largest error of a delay or slew table against
 ngspice at the check points of the written grid, as a share of the bound of 5% or 2 ps.
 The kit median is the median of |own - kit| / kit over the delay and slew entries of
@@ -12,14 +13,38 @@ the kit's table for that cell, read from the sign-off's reference rows.
 
 | cell | corner | grid | added slews (ps) | added loads (fF) | worst check error | use of bound | kit median |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | cold_m40 | 9x13 | 42.4 57.6 | 2.62 3.92 6.84 12.79 15.37 23.90 | -3.14% (-7.40 ps), delay rise | 63% | 7.2% |
-| sg13g2_buf_8 | cold_m40 | 7x8 | none | 13.68 | -4.62% (-7.93 ps), delay fall | 92% | 5.8% |
-| sg13g2_inv_2 | typ25 | 9x13 | 42.4 57.6 | 2.62 3.92 6.84 12.79 15.37 23.90 | -3.15% (-11.37 ps), delay rise | 63% | 7.2% |
-| sg13g2_buf_8 | typ25 | 7x9 | none | 13.68 94.10 | -3.45% (-2.80 ps), slew rise | 69% | 6.1% |
-| sg13g2_inv_2 | hot125 | 9x13 | 42.4 57.6 | 2.62 3.92 6.84 12.79 15.37 23.90 | -3.30% (-17.15 ps), delay rise | 66% | 6.0% |
-| sg13g2_buf_8 | hot125 | 7x9 | none | 13.68 94.10 | +3.35% (+1.55 ps), slew rise | 67% | 5.9% |
-| sg13g2_inv_2 | hot150 | 9x13 | 42.4 57.6 | 2.62 3.92 6.84 12.79 15.37 23.90 | -3.26% (-15.94 ps), delay rise | 65% | no kit table |
-| sg13g2_buf_8 | hot150 | 7x9 | none | 13.68 94.10 | -3.23% (-14.01 ps), delay rise | 65% | no kit table |
+| sg13g2_inv_2 | cold_m40 | 9x11 | 42.4 57.6 | 3.92 6.84 15.37 23.90 | -3.90% (-1.88 ps), delay rise | 78% | 6.9% |
+| sg13g2_buf_8 | cold_m40 | 7x8 | none | 13.68 | -4.54% (-10.73 ps), delay fall | 91% | 5.7% |
+| sg13g2_nand3_1 | cold_m40 | 10x10 | 42.4 57.6 1885.2 | 2.92 4.84 12.20 | -3.83% (-5.08 ps), delay rise | 77% | 3.7% |
+| sg13g2_inv_2 | typ25 | 9x11 | 42.4 57.6 | 3.92 6.84 15.37 23.90 | -3.36% (-3.14 ps), delay rise | 67% | 6.5% |
+| sg13g2_buf_8 | typ25 | 7x9 | none | 13.68 94.10 | -3.28% (-2.97 ps), slew rise | 66% | 6.1% |
+| sg13g2_nand3_1 | typ25 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.99% (-6.74 ps), delay rise | 80% | 2.7% |
+| sg13g2_inv_2 | hot125 | 9x11 | 42.4 57.6 | 3.92 6.84 15.37 23.90 | -3.29% (-9.87 ps), delay rise | 66% | 5.9% |
+| sg13g2_buf_8 | hot125 | 7x9 | none | 13.68 94.10 | +3.34% (+1.68 ps), slew rise | 67% | 5.9% |
+| sg13g2_nand3_1 | hot125 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.52% (-9.81 ps), delay rise | 70% | 1.9% |
+| sg13g2_inv_2 | hot150 | 9x11 | 42.4 57.6 | 3.92 6.84 15.37 23.90 | -3.29% (-9.07 ps), delay rise | 66% | no kit table |
+| sg13g2_buf_8 | hot150 | 7x9 | none | 13.68 94.10 | -3.19% (-14.76 ps), delay rise | 64% | no kit table |
+| sg13g2_nand3_1 | hot150 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.66% (-9.19 ps), delay rise | 73% | no kit table |
+
+The check points of each final grid are counted by kind below (slew kind / load kind). A mean
+is the arithmetic middle of an interval and mid its geometric midpoint, kept for intervals
+wider than 2:1. The transients are the distinct points simulated for the cell, over every
+round, and their count per side state.
+
+| cell | corner | mean/grid | mid/grid | grid/mean | grid/mid | mean/mean | check points | transients | per side state |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_2 | cold_m40 | 88 | 11 | 90 | 18 | 80 | 287 | 800 | 400 |
+| sg13g2_buf_8 | cold_m40 | 48 | 8 | 49 | 14 | 42 | 161 | 460 | 230 |
+| sg13g2_nand3_1 | cold_m40 | 90 | 10 | 90 | 20 | 81 | 291 | 2400 | 400 |
+| sg13g2_inv_2 | typ25 | 88 | 11 | 90 | 18 | 80 | 287 | 808 | 404 |
+| sg13g2_buf_8 | typ25 | 54 | 9 | 56 | 14 | 48 | 181 | 488 | 244 |
+| sg13g2_nand3_1 | typ25 | 72 | 9 | 72 | 18 | 64 | 235 | 1896 | 316 |
+| sg13g2_inv_2 | hot125 | 88 | 11 | 90 | 18 | 80 | 287 | 808 | 404 |
+| sg13g2_buf_8 | hot125 | 54 | 9 | 56 | 14 | 48 | 181 | 488 | 244 |
+| sg13g2_nand3_1 | hot125 | 72 | 9 | 72 | 18 | 64 | 235 | 1896 | 316 |
+| sg13g2_inv_2 | hot150 | 88 | 11 | 90 | 18 | 80 | 287 | 808 | 404 |
+| sg13g2_buf_8 | hot150 | 54 | 9 | 56 | 14 | 48 | 181 | 488 | 244 |
+| sg13g2_nand3_1 | hot150 | 72 | 9 | 72 | 18 | 64 | 235 | 1896 | 316 |
 
 The input pin capacitance is the charge drawn from the ramping source during the input
 ramp, over the swing. The median over the written grid is given with its range, rise and
@@ -27,14 +52,26 @@ fall apart, in fF.
 
 | cell | corner | pin | rise | fall |
 |---|---|---|---|---|
-| sg13g2_inv_2 | cold_m40 | A | 7.06 (5.22 to 7.13) | 6.96 (5.11 to 7.13) |
-| sg13g2_buf_8 | cold_m40 | A | 10.29 (8.19 to 10.31) | 10.28 (7.93 to 10.31) |
-| sg13g2_inv_2 | typ25 | A | 6.33 (4.89 to 6.72) | 6.05 (4.79 to 6.72) |
-| sg13g2_buf_8 | typ25 | A | 9.67 (7.35 to 9.69) | 9.66 (7.12 to 9.69) |
-| sg13g2_inv_2 | hot125 | A | 5.35 (4.59 to 6.33) | 5.17 (4.49 to 6.33) |
-| sg13g2_buf_8 | hot125 | A | 9.09 (6.65 to 9.11) | 9.03 (6.50 to 9.11) |
-| sg13g2_inv_2 | hot150 | A | 5.38 (4.60 to 6.34) | 5.21 (4.50 to 6.34) |
-| sg13g2_buf_8 | hot150 | A | 9.10 (6.68 to 9.12) | 9.06 (6.52 to 9.12) |
+| sg13g2_inv_2 | cold_m40 | A | 6.88 (5.18 to 7.13) | 6.68 (5.07 to 7.13) |
+| sg13g2_buf_8 | cold_m40 | A | 10.29 (8.17 to 10.31) | 10.28 (7.89 to 10.31) |
+| sg13g2_nand3_1 | cold_m40 | A | 3.10 (2.65 to 3.95) | 3.67 (2.78 to 3.95) |
+| sg13g2_nand3_1 | cold_m40 | B | 3.36 (2.97 to 3.90) | 3.53 (2.79 to 3.82) |
+| sg13g2_nand3_1 | cold_m40 | C | 3.53 (3.18 to 3.89) | 3.49 (2.78 to 3.81) |
+| sg13g2_inv_2 | typ25 | A | 5.94 (4.86 to 6.72) | 5.69 (4.75 to 6.72) |
+| sg13g2_buf_8 | typ25 | A | 9.67 (7.32 to 9.69) | 9.66 (7.09 to 9.69) |
+| sg13g2_nand3_1 | typ25 | A | 2.69 (2.50 to 3.75) | 2.97 (2.62 to 3.75) |
+| sg13g2_nand3_1 | typ25 | B | 3.03 (2.68 to 3.69) | 2.96 (2.62 to 3.60) |
+| sg13g2_nand3_1 | typ25 | C | 3.18 (2.93 to 3.68) | 2.92 (2.62 to 3.59) |
+| sg13g2_inv_2 | hot125 | A | 5.18 (4.55 to 6.33) | 5.02 (4.46 to 6.33) |
+| sg13g2_buf_8 | hot125 | A | 9.09 (6.63 to 9.11) | 9.03 (6.46 to 9.11) |
+| sg13g2_nand3_1 | hot125 | A | 2.46 (2.31 to 3.55) | 2.69 (2.45 to 3.56) |
+| sg13g2_nand3_1 | hot125 | B | 2.83 (2.42 to 3.49) | 2.65 (2.46 to 3.41) |
+| sg13g2_nand3_1 | hot125 | C | 2.96 (2.63 to 3.48) | 2.64 (2.46 to 3.39) |
+| sg13g2_inv_2 | hot150 | A | 5.20 (4.56 to 6.34) | 5.05 (4.47 to 6.34) |
+| sg13g2_buf_8 | hot150 | A | 9.10 (6.65 to 9.12) | 9.06 (6.49 to 9.12) |
+| sg13g2_nand3_1 | hot150 | A | 2.47 (2.31 to 3.56) | 2.70 (2.46 to 3.56) |
+| sg13g2_nand3_1 | hot150 | B | 2.83 (2.43 to 3.50) | 2.66 (2.47 to 3.42) |
+| sg13g2_nand3_1 | hot150 | C | 2.97 (2.64 to 3.49) | 2.65 (2.47 to 3.40) |
 
 ## 2. Drive macromodels
 
@@ -47,14 +84,14 @@ every check point of the shipped grid, delay and slew, as a share of 5% or 2 ps.
 
 | cell | corner | R low / high (ohm) | C low / high (fF) | C2 low / high (fF) | lag rise / fall (ps) | scale | worst DC fit | worst check error | use of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_buf_8 | cold_m40 | 95 / 143 | 6.69 / 7.35 | 2.94 / 3.47 | 0.0839 / 0.83 | 0.760 | 0.51% | +2.55% (+2.65 ps), slew A:fall>X:fall:- | 51% |
-| sg13g2_inv_2 | cold_m40 | 570 / 379 | 2.24 / 1.86 | 0.67 / 0.73 | 0.61 / 0.769 | 0.804 | 0.51% | -1.76% (-0.73 ps), delay A:rise>Y:fall:- | 35% |
-| sg13g2_buf_8 | typ25 | 121 / 214 | 6.91 / 7.54 | 2.84 / 3.32 | 0.258 / 1.46 | 0.754 | 0.51% | +2.95% (+2.39 ps), slew A:fall>X:fall:- | 59% |
-| sg13g2_inv_2 | typ25 | 856 / 484 | 2.29 / 1.92 | 0.62 / 0.70 | 1.25 / 0.731 | 0.834 | 0.50% | +1.98% (+0.59 ps), slew A:rise>Y:fall:- | 29% |
-| sg13g2_buf_8 | hot125 | 187 / 312 | 7.24 / 7.88 | 2.72 / 3.14 | 0.001 / 1.7 | 0.739 | 0.52% | +2.92% (+4.27 ps), slew A:fall>X:fall:- | 58% |
-| sg13g2_inv_2 | hot125 | 1249 / 749 | 2.38 / 2.00 | 0.58 / 0.66 | 1.26 / 0.659 | 0.863 | 0.51% | +2.40% (+0.74 ps), slew A:rise>Y:fall:- | 37% |
-| sg13g2_buf_8 | hot150 | 196 / 316 | 7.29 / 7.96 | 2.70 / 3.13 | 0.001 / 1.84 | 0.742 | 0.51% | +2.84% (+4.19 ps), slew A:fall>X:fall:- | 57% |
-| sg13g2_inv_2 | hot150 | 1264 / 785 | 2.40 / 2.01 | 0.57 / 0.66 | 1.38 / 0.808 | 0.856 | 0.51% | +2.45% (+0.77 ps), slew A:rise>Y:fall:- | 38% |
+| sg13g2_buf_8 | cold_m40 | 95 / 143 | 6.69 / 7.35 | 2.94 / 3.47 | 0.0865 / 0.833 | 0.760 | 0.51% | +2.56% (+2.97 ps), slew A:fall>X:fall:- | 51% |
+| sg13g2_inv_2 | cold_m40 | 570 / 379 | 2.24 / 1.86 | 0.67 / 0.73 | 0.613 / 0.768 | 0.804 | 0.51% | -1.76% (-0.74 ps), delay A:rise>Y:fall:- | 35% |
+| sg13g2_buf_8 | typ25 | 121 / 214 | 6.91 / 7.54 | 2.84 / 3.32 | 0.254 / 1.45 | 0.754 | 0.51% | +2.96% (+2.39 ps), slew A:fall>X:fall:- | 59% |
+| sg13g2_inv_2 | typ25 | 856 / 484 | 2.29 / 1.92 | 0.62 / 0.70 | 1.25 / 0.707 | 0.834 | 0.50% | +1.98% (+0.59 ps), slew A:rise>Y:fall:- | 29% |
+| sg13g2_buf_8 | hot125 | 187 / 312 | 7.24 / 7.88 | 2.72 / 3.14 | 0.001 / 1.72 | 0.740 | 0.52% | +2.92% (+4.27 ps), slew A:fall>X:fall:- | 58% |
+| sg13g2_inv_2 | hot125 | 1249 / 749 | 2.38 / 2.00 | 0.58 / 0.66 | 1.29 / 0.698 | 0.862 | 0.51% | +2.39% (+0.74 ps), slew A:rise>Y:fall:- | 37% |
+| sg13g2_buf_8 | hot150 | 196 / 316 | 7.29 / 7.96 | 2.70 / 3.13 | 0.001 / 1.88 | 0.742 | 0.51% | +2.84% (+4.18 ps), slew A:fall>X:fall:- | 57% |
+| sg13g2_inv_2 | hot150 | 1264 / 785 | 2.40 / 2.01 | 0.57 / 0.66 | 1.39 / 0.825 | 0.855 | 0.51% | +2.39% (+0.75 ps), slew A:rise>Y:fall:- | 38% |
 
 ## 3. Nets
 
@@ -71,44 +108,205 @@ admittance, and the OpenSTA difference the worst of C1, R and C2 against report_
 
 ## 4. Sign-off
 
-The sign-off's verdict was PASS. Its corner medians against the kit's
-tables and the worst use of bound of the project's check-point benches are listed below.
+Each configuration's verdict is given below with the corner medians against the kit's tables,
+each row of the project's own benches as the sign-off printed it (the worst corner, with the
+range over the corners), and each planted fault.
 
-| figure | value |
+The verdict of signoff/isowave.toml was PASS.
+
+| row | result |
 |---|---|
-| kit_median_error_cold_m40_plain_pct | 6.502 |
-| kit_median_error_hot125_plain_pct | 5.965 |
-| kit_median_error_typ25_plain_pct | 6.706 |
-| spec.buf_8_check_points | 92.35 |
-| spec.buf_8_checked | 1112 |
-| spec.buf_8_drive_check_points | 59.02 |
-| spec.buf_8_drive_checked | 480 |
-| spec.buf_8_drive_dc_fit | 0.5184 |
-| spec.buf_8_drive_network | 1.126 |
-| spec.inv_2_check_points | 66.08 |
-| spec.inv_2_checked | 2464 |
-| spec.inv_2_drive_check_points | 38.42 |
-| spec.inv_2_drive_checked | 480 |
-| spec.inv_2_drive_dc_fit | 0.5102 |
-| spec.inv_2_drive_network | 1.83 |
-| spec.net_double_r_seen_moments | 300 |
-| spec.net_double_r_seen_opensta | 100 |
-| spec.net_elmore_sinks | 121 |
-| spec.net_failed | 0 |
-| spec.net_fanout_elmore | 7.43e-05 |
-| spec.net_fanout_moments | 0.0002976 |
-| spec.net_fanout_pi_opensta | 8.226e-06 |
-| spec.net_fixture_elmore | 0.0001697 |
-| spec.net_fixture_moments | 0.0005762 |
-| spec.net_fixture_nets | 56 |
-| spec.net_fixture_pi_opensta | 0.04055 |
-| spec.net_hand | 4.401e-14 |
-| spec.net_sta_compared | 108 |
-| spec.net_sta_missing | 0 |
-| spec.net_swap_seen_moments | 90.33 |
-| spec.net_swap_seen_opensta | 117.9 |
+| kit_median_error_cold_m40_plain_pct | 4.551 |
+| kit_median_error_hot125_plain_pct | 3.248 |
+| kit_median_error_typ25_plain_pct | 4.061 |
+| spec: inv_2_check_points | pass: 77.918 % (at most 100) at cold_m40; 4 values from 65.789 to 77.918 |
+| spec: inv_2_checked | pass: 1148 (at least 1) at cold_m40; 4 values from 1148 to 1148 |
+| spec: inv_2_second_delay | pass: 0.009 % (at most 100) at hot150; 4 values from 0.001 to 0.009 |
+| spec: inv_2_second_slew | pass: 0.013 % (at most 100) at hot150; 4 values from 0.001 to 0.013 |
+| spec: inv_2_second_energy | pass: 18.072 % (at most 100) at hot125; 4 values from 3.185 to 18.072 |
+| spec: inv_2_second_bump | pass: 0.048 % (at most 100) at cold_m40; 4 values from 0.002 to 0.048 |
+| spec: inv_2_second_table | pass: 50.281 % (at most 100) at cold_m40; 4 values from 46.049 to 50.281 |
+| spec: inv_2_second_energy_table | pass: 54.084 % (at most 100) at cold_m40; 4 values from 5.942 to 54.084 |
+| spec: inv_2_second_states | pass: 2 (at least 2) at cold_m40; 4 values from 2 to 2 |
+| spec: buf_8_check_points | pass: 90.718 % (at most 100) at cold_m40; 4 values from 63.803 to 90.718 |
+| spec: buf_8_checked | pass: 644 (at least 1) at cold_m40; 4 values from 644 to 724 |
+| spec: buf_8_second_delay | pass: 0.008 % (at most 100) at cold_m40; 4 values from 0.002 to 0.008 |
+| spec: buf_8_second_slew | pass: 0.019 % (at most 100) at typ25; 4 values from 0.005 to 0.019 |
+| spec: buf_8_second_energy | pass: 21.216 % (at most 100) at cold_m40; 4 values from 5.872 to 21.216 |
+| spec: buf_8_second_bump | pass: 0.092 % (at most 100) at hot150; 4 values from 0.02 to 0.092 |
+| spec: buf_8_second_table | pass: 19.101 % (at most 100) at typ25; 4 values from 13.772 to 19.101 |
+| spec: buf_8_second_energy_table | pass: 10.992 % (at most 100) at cold_m40; 4 values from 2.224 to 10.992 |
+| spec: buf_8_second_states | pass: 2 (at least 2) at cold_m40; 4 values from 2 to 2 |
+| spec: nand3_1_check_points | pass: 79.738 % (at most 100) at typ25; 4 values from 70.369 to 79.738 |
+| spec: nand3_1_checked | pass: 2820 (at least 1) at typ25; 4 values from 2820 to 3492 |
+| spec: nand3_1_second_delay | pass: 0.417 % (at most 100) at cold_m40; 4 values from 0.198 to 0.417 |
+| spec: nand3_1_second_slew | pass: 27.475 % (at most 100) at typ25; 4 values from 0.005 to 27.475 |
+| spec: nand3_1_second_energy | pass: 18.947 % (at most 100) at typ25; 4 values from 3.398 to 18.947 |
+| spec: nand3_1_second_bump | pass: 50.414 % (at most 100) at typ25; 4 values from 25.604 to 50.414 |
+| spec: nand3_1_second_table | pass: 44.612 % (at most 100) at cold_m40; 4 values from 4.026 to 44.612 |
+| spec: nand3_1_second_energy_table | pass: 59.083 % (at most 100) at cold_m40; 4 values from 3.001 to 59.083 |
+| spec: nand3_1_second_states | pass: 6 (at least 6) at cold_m40; 4 values from 6 to 6 |
+| spec: inv_2_drive_check_points | pass: 37.538 % (at most 100) at hot150; 4 values from 29.464 to 37.538 |
+| spec: inv_2_drive_checked | pass: 268 (at least 1) at cold_m40; 4 values from 268 to 268 |
+| spec: inv_2_drive_dc_fit | pass: 0.5102 % (at most 1) at hot150; 4 values from 0.501 to 0.5102 |
+| spec: inv_2_drive_network | pass: 1.8303 % (at most 2) at cold_m40; 4 values from 1.7032 to 1.8303 |
+| spec: buf_8_drive_check_points | pass: 59.162 % (at most 100) at typ25; 4 values from 51.162 to 59.162 |
+| spec: buf_8_drive_checked | pass: 268 (at least 1) at cold_m40; 4 values from 268 to 268 |
+| spec: buf_8_drive_dc_fit | pass: 0.5184 % (at most 1) at hot125; 4 values from 0.5056 to 0.5184 |
+| spec: buf_8_drive_network | pass: 1.1263 % (at most 2) at hot125; 4 values from 0.7342 to 1.1263 |
+| spec: net_fanout_elmore | pass: 7.43006e-05 % (at most 1) at cold_m40; 4 values from 7.4301e-05 to 7.4301e-05 |
+| spec: net_fanout_moments | pass: 0.000297602 % (at most 2) at cold_m40; 4 values from 0.0002976 to 0.0002976 |
+| spec: net_fanout_pi_opensta | pass: 8.22627e-06 % (at most 2) at cold_m40; 4 values from 8.2263e-06 to 8.2263e-06 |
+| spec: net_fixture_elmore | pass: 0.000169682 % (at most 1) at cold_m40; 4 values from 0.00016968 to 0.00016968 |
+| spec: net_fixture_moments | pass: 0.000576168 % (at most 2) at cold_m40; 4 values from 0.00057617 to 0.00057617 |
+| spec: net_fixture_pi_opensta | pass: 0.0405539 % (at most 2) at cold_m40; 4 values from 0.040554 to 0.040554 |
+| spec: net_fixture_nets | pass: 56 (at least 1) at cold_m40; 4 values from 56 to 56 |
+| spec: net_hand | pass: 4.40082e-14 % (at most 0.001) at cold_m40; 4 values from 4.4008e-14 to 4.4008e-14 |
+| spec: net_swap_seen_moments | pass: 90.3289 % (at least 2) at cold_m40; 4 values from 90.329 to 90.329 |
+| spec: net_swap_seen_opensta | pass: 117.859 % (at least 2) at cold_m40; 4 values from 117.86 to 117.86 |
+| spec: net_double_r_seen_moments | pass: 300.001 % (at least 2) at cold_m40; 4 values from 300 to 300 |
+| spec: net_double_r_seen_opensta | pass: 100 % (at least 2) at cold_m40; 4 values from 100 to 100 |
+| spec: net_failed | pass: 0 (at most 0) at cold_m40; 4 values from 0 to 0 |
+| spec: net_sta_missing | pass: 0 (at most 0) at cold_m40; 4 values from 0 to 0 |
+| spec: net_elmore_sinks | pass: 121 (at least 100) at cold_m40; 4 values from 121 to 121 |
+| spec: net_sta_compared | pass: 108 (at least 100) at cold_m40; 4 values from 108 to 108 |
+| spec: inv_2_step_rule | pass: 2.986 % (at most 10) at hot150; 4 values from 1.897 to 2.986 |
+| spec: inv_2_step_compared | pass: 36 (at least 1) at cold_m40; 4 values from 36 to 36 |
+| spec: buf_8_step_rule | pass: 2.384 % (at most 10) at cold_m40; 4 values from 2.207 to 2.384 |
+| spec: buf_8_step_compared | pass: 36 (at least 1) at cold_m40; 4 values from 36 to 36 |
+| spec: nand3_1_step_rule | pass: 3.993 % (at most 10) at typ25; 4 values from 2.811 to 3.993 |
+| spec: nand3_1_step_compared | pass: 108 (at least 1) at cold_m40; 4 values from 108 to 108 |
+| faults: measure_reference_shift | pass: caught by spec:nand3_1_second_delay: 2513.654 % (at most 100) at cold_m40; 4 values from 1817.7 to 2513.7, 4 outside |
+| faults: pi_capacitor_swap | pass: caught by spec:net_fanout_pi_opensta: 118.726 % (at most 2) at cold_m40; 4 values from 118.73 to 118.73, 4 outside |
+| faults: buf8_cout_x1000 | pass: caught by spec:buf_8_drive_check_points: 64542.66 % (at most 100) at hot125; 4 values from 51.162 to 64543, 1 outside |
 
-## 5. CI time
+The verdict of signoff/hot.toml was PASS.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 42.5 minutes of wall time.
-Nothing else ran on the machine during this run. From the file times of this run: install and tests 2.9 minutes, make lib 9.5, make drive 9.9 (inv_2 2.6, buf_8 7.3), make net 0.1, and the sign-off with its two planted faults, then the OpenSTA and Yosys reads, 20.0. The run at c59d662 took 31.6 minutes (lib 7.1, drive 7.3, sign-off 14.9). Every stage is slower by a similar factor, including lib and drive, which this change did not touch, and the cause was not measured.
+| row | result |
+|---|---|
+| kit_median_error_hot125_plain_pct | 3.248 |
+| spec: inv_2_check_points | pass: 65.815 % (at most 100) at hot125 |
+| spec: inv_2_checked | pass: 1148 (at least 1) at hot125 |
+| spec: inv_2_second_delay | pass: 0.001 % (at most 100) at hot125 |
+| spec: inv_2_second_slew | pass: 0.005 % (at most 100) at hot125 |
+| spec: inv_2_second_energy | pass: 18.072 % (at most 100) at hot125 |
+| spec: inv_2_second_bump | pass: 0.02 % (at most 100) at hot125 |
+| spec: inv_2_second_table | pass: 46.049 % (at most 100) at hot125 |
+| spec: inv_2_second_energy_table | pass: 5.942 % (at most 100) at hot125 |
+| spec: inv_2_second_states | pass: 2 (at least 2) at hot125 |
+| spec: buf_8_check_points | pass: 66.887 % (at most 100) at hot125 |
+| spec: buf_8_checked | pass: 724 (at least 1) at hot125 |
+| spec: buf_8_second_delay | pass: 0.005 % (at most 100) at hot125 |
+| spec: buf_8_second_slew | pass: 0.009 % (at most 100) at hot125 |
+| spec: buf_8_second_energy | pass: 16.986 % (at most 100) at hot125 |
+| spec: buf_8_second_bump | pass: 0.02 % (at most 100) at hot125 |
+| spec: buf_8_second_table | pass: 13.772 % (at most 100) at hot125 |
+| spec: buf_8_second_energy_table | pass: 5.838 % (at most 100) at hot125 |
+| spec: buf_8_second_states | pass: 2 (at least 2) at hot125 |
+| spec: nand3_1_check_points | pass: 70.369 % (at most 100) at hot125 |
+| spec: nand3_1_checked | pass: 2820 (at least 1) at hot125 |
+| spec: nand3_1_second_delay | pass: 0.307 % (at most 100) at hot125 |
+| spec: nand3_1_second_slew | pass: 0.005 % (at most 100) at hot125 |
+| spec: nand3_1_second_energy | pass: 13.494 % (at most 100) at hot125 |
+| spec: nand3_1_second_bump | pass: 25.604 % (at most 100) at hot125 |
+| spec: nand3_1_second_table | pass: 4.026 % (at most 100) at hot125 |
+| spec: nand3_1_second_energy_table | pass: 3.001 % (at most 100) at hot125 |
+| spec: nand3_1_second_states | pass: 6 (at least 6) at hot125 |
+| spec: inv_2_drive_check_points | pass: 36.786 % (at most 100) at hot125 |
+| spec: inv_2_drive_checked | pass: 268 (at least 1) at hot125 |
+| spec: inv_2_drive_dc_fit | pass: 0.5085 % (at most 1) at hot125 |
+| spec: inv_2_drive_network | pass: 1.717 % (at most 2) at hot125 |
+| spec: buf_8_drive_check_points | pass: 58.459 % (at most 100) at hot125 |
+| spec: buf_8_drive_checked | pass: 268 (at least 1) at hot125 |
+| spec: buf_8_drive_dc_fit | pass: 0.5184 % (at most 1) at hot125 |
+| spec: buf_8_drive_network | pass: 1.1263 % (at most 2) at hot125 |
+| spec: net_fanout_elmore | pass: 7.43006e-05 % (at most 1) at hot125 |
+| spec: net_fanout_moments | pass: 0.000297602 % (at most 2) at hot125 |
+| spec: net_fanout_pi_opensta | pass: 8.22627e-06 % (at most 2) at hot125 |
+| spec: net_fixture_elmore | pass: 0.000169682 % (at most 1) at hot125 |
+| spec: net_fixture_moments | pass: 0.000576168 % (at most 2) at hot125 |
+| spec: net_fixture_pi_opensta | pass: 0.0405539 % (at most 2) at hot125 |
+| spec: net_fixture_nets | pass: 56 (at least 1) at hot125 |
+| spec: net_hand | pass: 4.40082e-14 % (at most 0.001) at hot125 |
+| spec: net_swap_seen_moments | pass: 90.3289 % (at least 2) at hot125 |
+| spec: net_swap_seen_opensta | pass: 117.859 % (at least 2) at hot125 |
+| spec: net_double_r_seen_moments | pass: 300.001 % (at least 2) at hot125 |
+| spec: net_double_r_seen_opensta | pass: 100 % (at least 2) at hot125 |
+| spec: net_failed | pass: 0 (at most 0) at hot125 |
+| spec: net_sta_missing | pass: 0 (at most 0) at hot125 |
+| spec: net_elmore_sinks | pass: 121 (at least 100) at hot125 |
+| spec: net_sta_compared | pass: 108 (at least 100) at hot125 |
+| faults: measure_reference_shift | pass: caught by spec:nand3_1_second_delay: 1817.717 % (at most 100) at hot125 |
+| faults: pi_capacitor_swap | pass: caught by spec:net_fanout_pi_opensta: 118.726 % (at most 2) at hot125 |
+| faults: buf8_cout_x1000 | pass: caught by spec:buf_8_drive_check_points: 64542.66 % (at most 100) at hot125 |
+
+The verdict of signoff/corners.toml was PASS.
+
+| row | result |
+|---|---|
+| kit_median_error_cold_m40_plain_pct | 6.354 |
+| kit_median_error_typ25_plain_pct | 6.368 |
+| spec: inv_2_check_points | pass: 77.918 % (at most 100) at cold_m40; 3 values from 65.789 to 77.918 |
+| spec: inv_2_checked | pass: 1148 (at least 1) at cold_m40; 3 values from 1148 to 1148 |
+| spec: inv_2_second_delay | pass: 0.009 % (at most 100) at hot150; 3 values from 0.002 to 0.009 |
+| spec: inv_2_second_slew | pass: 0.013 % (at most 100) at hot150; 3 values from 0.001 to 0.013 |
+| spec: inv_2_second_energy | pass: 17.482 % (at most 100) at hot150; 3 values from 3.185 to 17.482 |
+| spec: inv_2_second_bump | pass: 0.048 % (at most 100) at cold_m40; 3 values from 0.002 to 0.048 |
+| spec: inv_2_second_table | pass: 50.281 % (at most 100) at cold_m40; 3 values from 46.374 to 50.281 |
+| spec: inv_2_second_energy_table | pass: 54.084 % (at most 100) at cold_m40; 3 values from 6.688 to 54.084 |
+| spec: inv_2_second_states | pass: 2 (at least 2) at cold_m40; 3 values from 2 to 2 |
+| spec: buf_8_check_points | pass: 90.718 % (at most 100) at cold_m40; 3 values from 63.803 to 90.718 |
+| spec: buf_8_checked | pass: 644 (at least 1) at cold_m40; 3 values from 644 to 724 |
+| spec: buf_8_second_delay | pass: 0.008 % (at most 100) at cold_m40; 3 values from 0.002 to 0.008 |
+| spec: buf_8_second_slew | pass: 0.019 % (at most 100) at typ25; 3 values from 0.005 to 0.019 |
+| spec: buf_8_second_energy | pass: 21.216 % (at most 100) at cold_m40; 3 values from 5.872 to 21.216 |
+| spec: buf_8_second_bump | pass: 0.092 % (at most 100) at hot150; 3 values from 0.022 to 0.092 |
+| spec: buf_8_second_table | pass: 19.101 % (at most 100) at typ25; 3 values from 13.965 to 19.101 |
+| spec: buf_8_second_energy_table | pass: 10.992 % (at most 100) at cold_m40; 3 values from 2.224 to 10.992 |
+| spec: buf_8_second_states | pass: 2 (at least 2) at cold_m40; 3 values from 2 to 2 |
+| spec: inv_2_drive_check_points | pass: 37.538 % (at most 100) at hot150; 3 values from 29.464 to 37.538 |
+| spec: inv_2_drive_checked | pass: 268 (at least 1) at cold_m40; 3 values from 268 to 268 |
+| spec: inv_2_drive_dc_fit | pass: 0.5102 % (at most 1) at hot150; 3 values from 0.501 to 0.5102 |
+| spec: inv_2_drive_network | pass: 1.8303 % (at most 2) at cold_m40; 3 values from 1.7032 to 1.8303 |
+
+## 5. Step policy
+
+The step policy is held against a reference at reltol 1e-5 and a quarter of the former step
+at fixed points: every arc state at the first, middle and last index of each axis of the
+shipped grid, nine points a state. No delay or slew may move by more than 10% of its bound.
+The largest shift of each cell over the four corners of the release is listed below.
+
+| row | result |
+|---|---|
+| inv_2_step_rule | pass: 2.986 % (at most 10) at hot150; 4 values from 1.897 to 2.986 |
+| buf_8_step_rule | pass: 2.384 % (at most 10) at cold_m40; 4 values from 2.207 to 2.384 |
+| nand3_1_step_rule | pass: 3.993 % (at most 10) at typ25; 4 values from 2.811 to 3.993 |
+
+## 6. CI time
+
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 27.6 minutes of wall time.
+The CI run was alone on cores 0 and 1, while `make release JOBS=6` ran in another clone of the same commit on cores 2 to 7 (`taskset -c 2-7`) for most of it. The library figures of section 1 come from that release build, and its CI-sample rows are the same as CI's own to the printed digit. Install and tests took 4.8 minutes against 3 budgeted and drive 7.5 against 6, while characterisation and the sign-off stayed well under theirs.
+
+## 7. CI budget
+
+The stage times below come from build/ci-stages.tsv of the same CI run, in minutes of wall
+time. The budget is the plan's, on two cores. The sign-off of both configurations shares
+one budget of 11 minutes, which covers the own benches, the second simulations
+and the planted faults.
+
+| stage | minutes | budget |
+|---|---|---|
+| install and tests | 4.8 | 3 |
+| ecsm, CI sample | 10.4 | 20 |
+| drive, CI sample | 7.5 | 6 |
+| net | 0.1 | 5 |
+| sign-off of hot | 3.0 |  |
+| sign-off of corners | 1.6 |  |
+| open items and tool reads | 0.1 |  |
+| sign-off of both configurations | 4.6 | 11 |
+| total | 27.6 | 45 |
+
+## 8. Release
+
+`make release JOBS=6` took 25.6 minutes of wall time with 6 ngspice
+processes at once, and the sign-off of signoff/isowave.toml ended PASS.
