@@ -192,7 +192,8 @@ def arc_states(cell, arc):
 
 
 def slowest(candidates):
-    """Pick the entry with the largest delay from (delay, payload) pairs."""
+    """Pick the entry with the largest first value (a delay, a share of bound) from
+    (value, payload) pairs; the first of equals."""
     candidates = list(candidates)
     if not candidates:
         raise ValueError("no side state to pick from")

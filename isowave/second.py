@@ -6,7 +6,6 @@ import io
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +21,7 @@ from .gate import bench_context, library_parser, recorded_grid, records_folder
 from .grid import MEAN
 from .kit import InputError, LibertyFile
 from .liberty.tables import interpolate, read_timing_tables
-from .spice.run import LOG_FAILURE, Engine, RunError
+from .spice.run import LOG_FAILURE, Engine, RunError, run_folder
 
 FIGURES = ("delay", "slew", "energy", "bump")
 
@@ -189,12 +188,7 @@ def deck_figures(values, vdd, load, output_edge, derate, t_stop):
 
 
 def run_deck(kit, folder, text):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
+    folder = run_folder(kit, folder, text).parent
     with open(folder / "ngspice.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
                               stdout=log, stderr=subprocess.STDOUT, check=False).returncode
@@ -245,11 +239,7 @@ def worst(rows, figure):
     mine = [row for row in rows if row["figure"] == figure]
     if not mine:
         raise SecondError(f"no {figure} row was compared")
-    best = mine[0]
-    for row in mine[1:]:
-        if row["ratio"] > best["ratio"]:
-            best = row
-    return best
+    return arcmod.slowest((row["ratio"], row) for row in mine)[1]
 
 
 def arc_label(arc):
@@ -345,7 +335,7 @@ class SecondResult:
     check: object
     states: list
     rows: list                   # engine and table rows, each with a bound
-    energy_rows: list            # written energy tables, no bound
+    energy_rows: list            # written energy tables, within 5% or 0.1 fJ
     edge_swaps: list
     figure_swaps: list
 

@@ -136,11 +136,7 @@ def largest(rows, name=None):
     chosen = [row for row in rows if name is None or row["figure"] == name]
     if not chosen:
         raise RunError("nothing was compared" + (f" for {name}" if name else ""))
-    best = chosen[0]
-    for row in chosen[1:]:
-        if row["share"] > best["share"]:
-            best = row
-    return best
+    return arcmod.slowest((row["share"], row) for row in chosen)[1]
 
 
 # ------------------------------------------------------------------------------

@@ -38,3 +38,15 @@ def small_library(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(f".lib {kit.root / 'libs.tech' / 'ngspice' / 'models' / 'cornerMOSlv.lib'} mos_ss\n.temp 125\n")
     return {"lib": path, "header": header, "netlist": kit.netlist, "folder": folder, "result": result}
+
+
+@pytest.fixture
+def bench_environment(monkeypatch):
+    """Sets the sign-off's bench variables for the small library and one run folder."""
+    def apply(library, run):
+        monkeypatch.setenv("SIGNOFF_HEADER", str(library["header"]))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(library["netlist"]))
+        monkeypatch.setenv("SIGNOFF_CORNER", "hot125")
+        monkeypatch.setenv("SIGNOFF_DIR", str(library["folder"] / run))
+        monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    return apply

@@ -104,14 +104,6 @@ def test_limit_at_two_ps(offset, passes):
 # The bench on a small written library
 # ------------------------------------------------------------------------------
 
-def bench_environment(monkeypatch, library, run):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(library["header"]))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(library["netlist"]))
-    monkeypatch.setenv("SIGNOFF_CORNER", "hot125")
-    monkeypatch.setenv("SIGNOFF_DIR", str(library["folder"] / run))
-    monkeypatch.chdir(REPOSITORY)
-
-
 def bench_arguments(library, lib=None, records=None, cell="sg13g2_inv_2"):
     return ["--cell", cell, "--lib", str(lib or library["lib"]),
             "--records", str(records or library["folder"] / "build")]
@@ -132,8 +124,8 @@ class NgspiceCount:
 
 
 @pytest.mark.ngspice
-def test_bench_prints_its_figures(small_library, monkeypatch, capsys):
-    bench_environment(monkeypatch, small_library, "run")
+def test_bench_prints_its_figures(bench_environment, small_library, monkeypatch, capsys):
+    bench_environment(small_library, "run")
     count = NgspiceCount(monkeypatch)
     code = gate.main(bench_arguments(small_library))
     printed = capsys.readouterr().out
@@ -167,7 +159,7 @@ def removed_point(library, records):
 
 
 @pytest.mark.ngspice
-def test_bench_with_a_record_removed_fails_naming_it(small_library, monkeypatch, capsys, tmp_path):
+def test_bench_with_a_record_removed_fails_naming_it(bench_environment, small_library, monkeypatch, capsys, tmp_path):
     records = tmp_path / "build"
     shutil.copytree(small_library["folder"] / "build" / "cache", records / "cache")
     key, label = removed_point(small_library, records)
@@ -175,7 +167,7 @@ def test_bench_with_a_record_removed_fails_naming_it(small_library, monkeypatch,
     assert path.is_file()
     path.unlink()
 
-    bench_environment(monkeypatch, small_library, "removed")
+    bench_environment(small_library, "removed")
     count = NgspiceCount(monkeypatch)
     assert gate.main(bench_arguments(small_library, records=records)) == 1
     error = capsys.readouterr().err
@@ -183,13 +175,13 @@ def test_bench_with_a_record_removed_fails_naming_it(small_library, monkeypatch,
     assert count.runs == 0
 
 
-def test_bench_without_records_fails(small_library, monkeypatch, tmp_path):
-    bench_environment(monkeypatch, small_library, "no_records")
+def test_bench_without_records_fails(bench_environment, small_library, monkeypatch, tmp_path):
+    bench_environment(small_library, "no_records")
     assert gate.main(bench_arguments(small_library, records=tmp_path / "empty")) == 2
 
 
 @pytest.mark.ngspice
-def test_bench_fails_on_a_shifted_table(small_library, monkeypatch, capsys, tmp_path):
+def test_bench_fails_on_a_shifted_table(bench_environment, small_library, monkeypatch, capsys, tmp_path):
     # 3 ps later at every entry puts each check past the 2 ps floor
     text = small_library["lib"].read_text()
     shifted = []
@@ -201,7 +193,7 @@ def test_bench_fails_on_a_shifted_table(small_library, monkeypatch, capsys, tmp_
         shifted.append(line)
     path = tmp_path / "shifted.lib"
     path.write_text("\n".join(shifted) + "\n")
-    bench_environment(monkeypatch, small_library, "shifted")
+    bench_environment(small_library, "shifted")
     assert gate.main(bench_arguments(small_library, lib=path)) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["worst_use_of_bound_pct"]) > 100
@@ -214,18 +206,18 @@ def test_bench_outside_signoff_fails(monkeypatch, tmp_path):
                       "--build", str(tmp_path)]) == 2
 
 
-def test_bench_on_a_missing_library_fails(small_library, monkeypatch):
-    bench_environment(monkeypatch, small_library, "missing")
+def test_bench_on_a_missing_library_fails(bench_environment, small_library, monkeypatch):
+    bench_environment(small_library, "missing")
     assert gate.main(bench_arguments(small_library, lib=small_library["folder"] / "none.lib")) == 2
 
 
-def test_bench_on_a_cell_left_out_fails(small_library, monkeypatch):
-    bench_environment(monkeypatch, small_library, "left_out")
+def test_bench_on_a_cell_left_out_fails(bench_environment, small_library, monkeypatch):
+    bench_environment(small_library, "left_out")
     assert gate.main(bench_arguments(small_library, cell="sg13g2_buf_8")) == 2
 
 
-def test_bench_on_an_unknown_corner_fails(small_library, monkeypatch):
-    bench_environment(monkeypatch, small_library, "corner")
+def test_bench_on_an_unknown_corner_fails(bench_environment, small_library, monkeypatch):
+    bench_environment(small_library, "corner")
     monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     assert gate.main(bench_arguments(small_library)) == 2
 
@@ -248,11 +240,8 @@ def test_written_tables_read_back(small_library):
 # Offline engine
 # ------------------------------------------------------------------------------
 
-def test_offline_engine_without_a_record_fails_naming_the_point(monkeypatch, tmp_path):
-    kit = Kit("ihp-sg13g2")
-    corner = kit.corner("hot125", LIMITS)
-    cell = kit.shipped(corner).cell("sg13g2_inv_2")
-    bench = CellBench(kit, corner, cell)
+def test_offline_engine_without_a_record_fails_naming_the_point(setup, monkeypatch, tmp_path):
+    kit, _, cell, bench = setup
     state = arcs.arc_states(cell, cell.arcs[0])[0]
     points = [bench.transient_point(state, 18.6e-12, load, 300e-12, 1e-12) for load in (1e-15, 2e-15)]
     engine = Engine(kit, tmp_path, jobs=2, offline=True)
@@ -320,20 +309,20 @@ def inv_2_netlist(path, width="w=1.48u"):
     return path
 
 
-def test_signoff_copy_of_the_kit_netlist_is_taken(small_library, monkeypatch, tmp_path):
-    bench_environment(monkeypatch, small_library, "copy")
+def test_signoff_copy_of_the_kit_netlist_is_taken(bench_environment, small_library, monkeypatch, tmp_path):
+    bench_environment(small_library, "copy")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(inv_2_netlist(tmp_path / "cells.spice")))
     assert gate.main(bench_arguments(small_library)) == 0
 
 
-def test_other_netlist_fails(small_library, monkeypatch, tmp_path):
-    bench_environment(monkeypatch, small_library, "other_netlist")
+def test_other_netlist_fails(bench_environment, small_library, monkeypatch, tmp_path):
+    bench_environment(small_library, "other_netlist")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(inv_2_netlist(tmp_path / "cells.spice", "w=1.50u")))
     assert gate.main(bench_arguments(small_library)) == 2
 
 
-def test_netlist_without_the_cell_fails(small_library, monkeypatch, tmp_path):
-    bench_environment(monkeypatch, small_library, "no_cell")
+def test_netlist_without_the_cell_fails(bench_environment, small_library, monkeypatch, tmp_path):
+    bench_environment(small_library, "no_cell")
     path = tmp_path / "cells.spice"
     path.write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
@@ -342,19 +331,16 @@ def test_netlist_without_the_cell_fails(small_library, monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("change", [("mos_ss", "mos_tt"), (".temp 125", ".temp 150"), (".temp 125", ""),
                                     (".temp 125", ".temp 12S")])
-def test_other_models_or_temperature_fail(small_library, monkeypatch, tmp_path, change):
-    bench_environment(monkeypatch, small_library, "other_header")
+def test_other_models_or_temperature_fail(bench_environment, small_library, monkeypatch, tmp_path, change):
+    bench_environment(small_library, "other_header")
     header = tmp_path / "header.spice"
     header.write_text(small_library["header"].read_text().replace(*change))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     assert gate.main(bench_arguments(small_library)) == 2
 
 
-def test_offline_engine_reads_the_rerun_at_twice_the_stop_time(monkeypatch, tmp_path):
-    kit = Kit("ihp-sg13g2")
-    corner = kit.corner("hot125", LIMITS)
-    cell = kit.shipped(corner).cell("sg13g2_inv_2")
-    bench = CellBench(kit, corner, cell)
+def test_offline_engine_reads_the_rerun_at_twice_the_stop_time(setup, monkeypatch, tmp_path):
+    kit, _, cell, bench = setup
     state = arcs.arc_states(cell, cell.arcs[0])[0]
     slew, load, drive = 18.6e-12, 1e-15, 1e-4
     t_stop, t_max = bench.stop_time(slew, load, state.input_edge, drive)

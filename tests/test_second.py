@@ -283,17 +283,9 @@ def test_deck_with_a_failed_measure_fails(second_run, tmp_path):
         second.run_deck(kit, tmp_path / "failed", text.replace("val=5.400000e-01", "val=2.000000e+00", 1))
 
 
-def bench_environment(monkeypatch, library, run):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(library["header"]))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(library["netlist"]))
-    monkeypatch.setenv("SIGNOFF_CORNER", "hot125")
-    monkeypatch.setenv("SIGNOFF_DIR", str(library["folder"] / run))
-    monkeypatch.chdir(REPOSITORY)
-
-
 @pytest.mark.ngspice
-def test_bench_prints_its_figures(small_library, monkeypatch, capsys):
-    bench_environment(monkeypatch, small_library, "second")
+def test_bench_prints_its_figures(bench_environment, small_library, monkeypatch, capsys):
+    bench_environment(small_library, "second")
     code = second.main(["--cell", "sg13g2_inv_2", "--lib", str(small_library["lib"]),
                         "--records", str(small_library["folder"] / "build")])
     assert code == 0
@@ -306,18 +298,18 @@ def test_bench_prints_its_figures(small_library, monkeypatch, capsys):
     assert int(figures["second_simulated_points"]) == 0
 
 
-def test_bench_on_a_missing_library_fails(small_library, monkeypatch):
-    bench_environment(monkeypatch, small_library, "second_missing")
+def test_bench_on_a_missing_library_fails(bench_environment, small_library, monkeypatch):
+    bench_environment(small_library, "second_missing")
     assert second.main(["--cell", "sg13g2_inv_2", "--lib", str(small_library["folder"] / "none.lib")]) == 2
 
 
-def test_bench_on_a_cell_left_out_fails(small_library, monkeypatch):
-    bench_environment(monkeypatch, small_library, "second_left_out")
+def test_bench_on_a_cell_left_out_fails(bench_environment, small_library, monkeypatch):
+    bench_environment(small_library, "second_left_out")
     assert second.main(["--cell", "sg13g2_buf_8", "--lib", str(small_library["lib"])]) == 2
 
 
-def test_bench_without_records_fails(small_library, monkeypatch, tmp_path):
-    bench_environment(monkeypatch, small_library, "second_no_records")
+def test_bench_without_records_fails(bench_environment, small_library, monkeypatch, tmp_path):
+    bench_environment(small_library, "second_no_records")
     assert second.main(["--cell", "sg13g2_inv_2", "--lib", str(small_library["lib"]),
                         "--records", str(tmp_path / "empty")]) == 2
 

@@ -25,6 +25,17 @@ LOG_FAILURE = re.compile(r"error|aborted|too small|singular", re.IGNORECASE)
 LOG_MARKER = re.compile(rf"^{re.escape(MARKER)} (\d+)$")
 
 
+def run_folder(kit, folder, deck):
+    """A fresh run folder holding the deck and a copy of the kit's .spiceinit."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    return folder / "deck.sp"
+
+
 class RunError(Exception):
     """A failed ngspice run or an unreadable result; the command exits with 1."""
 
@@ -289,12 +300,7 @@ class Engine:
         deck = control_deck(header, [point for _, point in members])
         name = hashlib.sha256(deck.encode()).hexdigest()[:16]
         folder = self.build / "runs" / self.label / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copyfile(self.kit.spiceinit, folder / ".spiceinit")
-        (folder / "deck.sp").write_text(deck)
-        deck_name = folder / "deck.sp"
+        deck_name = run_folder(self.kit, folder, deck)
         with open(folder / "console.log", "w") as console:
             code = self._ngspice(folder, console)
         if code != 0:
