@@ -452,8 +452,10 @@ the order in which cells leave CI's sample.
        slowest-delay state, and left the cell out.
      - serious
      - The step rule is withdrawn, and each table of a default group is the worst of its own
-       figure.
-     - not built yet; the issue of a21oi_1 and mux2_1
+       figure, its check points compared with the same worst.
+     - tests/test_worst.py (each figure's worst in both orders of the states, the check points
+       and the second simulation against it); mux2_1 at hot125 converged with one added load
+       (section 3 of doc/method.md)
    * - R26
      - The step test read kinks as steps and let real steps through a round.
      - minor
@@ -463,8 +465,9 @@ the order in which cells leave CI's sample.
      - Per-group points could make a default group faster than a ``when`` group.
      - serious
      - A point added to a ``when`` group is added to the default group of the same pin.
-     - not built yet; the issue of a21oi_1 and mux2_1 (no cell of the library has ``when`` groups
-       yet)
+     - All states of a cell share one grid, so every added point is in every group's tables;
+       no per-group points are built. The writer refuses a default group whose delay lies below
+       a ``when`` group's of the same pin at any grid point: tests/test_worst.py, both orders
    * - R28
      - Dropping cells from the end of a fixed order removed the cheapest cell first.
      - serious

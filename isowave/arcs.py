@@ -111,6 +111,22 @@ class Expression:
         walk(self.tree)
         return found
 
+    def verilog(self, names=None):
+        """The expression in Verilog, each pin renamed through names where given."""
+        names = names or {}
+
+        def walk(node):
+            kind = node[0]
+            if kind == "pin":
+                return names.get(node[1], node[1])
+            if kind == "const":
+                return f"1'b{node[1]}"
+            if kind == "not":
+                return f"~({walk(node[1])})"
+            symbol = {"and": "&", "or": "|", "xor": "^"}[kind]
+            return f"({walk(node[1])} {symbol} {walk(node[2])})"
+        return walk(self.tree)
+
     def __call__(self, values):
         def walk(node):
             kind = node[0]
@@ -138,14 +154,7 @@ class Expression:
 RISE, FALL = "rise", "fall"
 
 
-@dataclass(frozen=True)
-class ArcState:
-    output: str
-    related_pin: str
-    input_edge: str
-    output_edge: str
-    side: tuple                  # ((pin, level), ...) in the cell's input order
-
+class _Levels:
     def start_levels(self):
         levels = dict(self.side)
         levels[self.related_pin] = 0 if self.input_edge == RISE else 1
@@ -156,9 +165,35 @@ class ArcState:
         levels[self.related_pin] = 1 if self.input_edge == RISE else 0
         return levels
 
+    def side_label(self):
+        return "".join(f"{pin}{level}" for pin, level in self.side) or "-"
+
+
+@dataclass(frozen=True)
+class ArcState(_Levels):
+    output: str
+    related_pin: str
+    input_edge: str
+    output_edge: str
+    side: tuple                  # ((pin, level), ...) in the cell's input order
+
     def label(self):
-        side = "".join(f"{pin}{level}" for pin, level in self.side) or "-"
-        return f"{self.related_pin}:{self.input_edge}>{self.output}:{self.output_edge}:{side}"
+        return f"{self.related_pin}:{self.input_edge}>{self.output}:{self.output_edge}:{self.side_label()}"
+
+
+@dataclass(frozen=True)
+class PassiveState(_Levels):
+    """An input edge that leaves the output at level throughout."""
+    output: str
+    related_pin: str
+    input_edge: str
+    level: int
+    side: tuple
+
+    output_edge = None
+
+    def label(self):
+        return f"{self.related_pin}:{self.input_edge}>{self.output}={self.level}:{self.side_label()}"
 
 
 def arc_states(cell, arc):
@@ -189,6 +224,47 @@ def arc_states(cell, arc):
     if not states:
         raise InputError(f"{cell.name}: arc {arc.related_pin}->{arc.output} has no sensitising state")
     return states
+
+
+def passive_states(cell, spec):
+    """Both edges of the pin at every side state that its when allows and where no output
+    moves; with no when, every side state where no output moves."""
+    if spec.pin not in cell.inputs:
+        raise InputError(f"{cell.name}: internal power pin {spec.pin} is not an input")
+    if len(cell.outputs) != 1:
+        raise InputError(f"{cell.name}: one output pin is handled, not {len(cell.outputs)}")
+    output, text = next(iter(cell.outputs.items()))
+    function = Expression(text)
+    when = Expression(spec.when) if spec.when else None
+    if when is not None and spec.pin in when.pins():
+        raise InputError(f"{cell.name}: internal power of {spec.pin} when {spec.when} names the pin itself")
+    side_pins = [pin for pin in cell.inputs if pin != spec.pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(side_pins)):
+        side = dict(zip(side_pins, levels))
+        if when is not None and not when(side):
+            continue
+        low, high = function(side | {spec.pin: 0}), function(side | {spec.pin: 1})
+        if low != high:
+            if when is not None:
+                raise InputError(f"{cell.name}: {spec.pin} moves {output} when {spec.when}")
+            continue
+        for edge in (RISE, FALL):
+            states.append(PassiveState(output, spec.pin, edge, low, tuple(side.items())))
+    if not states:
+        raise InputError(f"{cell.name}: internal power of {spec.pin}"
+                         + (f" when {spec.when}" if spec.when else "") + " has no state that holds the output")
+    return states
+
+
+def held_groups(cell):
+    """The input pins' internal_power groups that a library writes, with their states.
+
+    A group without when is left out: OpenSTA adds it at every edge of the pin, on top
+    of the when group that holds and of the output's internal power when the output
+    moves, whose supply energy already includes the input's own.
+    """
+    return [(spec, passive_states(cell, spec)) for spec in cell.passive if spec.when]
 
 
 def slowest(candidates):

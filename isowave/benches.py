@@ -205,9 +205,13 @@ class CellBench:
 
         # The window is read back from the stanza's own figures, so that the cache key covers it
         start, full = float(_number(RAMP_START)), float(_number(full))
-        reducer = partial(_reduce_transient, vdd=self.vdd, input_edge=state.input_edge,
-                          output_edge=state.output_edge, levels=self.levels, t_stop=t_stop,
-                          ramp=(start, start + full))
+        if state.output_edge is None:
+            reducer = partial(_reduce_passive, vdd=self.vdd, input_edge=state.input_edge, level=state.level,
+                              levels=self.levels, t_stop=t_stop, ramp=(start, start + full))
+        else:
+            reducer = partial(_reduce_transient, vdd=self.vdd, input_edge=state.input_edge,
+                              output_edge=state.output_edge, levels=self.levels, t_stop=t_stop,
+                              ramp=(start, start + full))
         return Point(self.transient_header, body, ["time"] + vectors, roles, reducer, self.reduction, label,
                      missing=transient_missing)
 
@@ -237,6 +241,10 @@ def _reduce_static(columns):
 
 def _reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp):
     return measure.reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp)
+
+
+def _reduce_passive(columns, vdd, input_edge, level, levels, t_stop, ramp):
+    return measure.reduce_passive(columns, vdd, input_edge, level, levels, t_stop, ramp)
 
 
 def fields_missing(record, names):

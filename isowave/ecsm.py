@@ -33,6 +33,16 @@ class ArcTables:
 
 
 @dataclass
+class PassiveTables:
+    """An input pin's internal_power group: energy by input slew, the output held."""
+    spec: object                 # kit.PassiveSpec
+    load: float                  # the output's load in every run, farads
+    energy: dict = field(default_factory=dict)       # edge -> one value a slew, joules
+    state: dict = field(default_factory=dict)        # edge -> label of the worst state a slew
+    bump: float = 0.0            # largest excursion of the held output, volts
+
+
+@dataclass
 class CellResult:
     cell: object
     corner: object
@@ -45,6 +55,7 @@ class CellResult:
     rounds: int
     transients: int = 0          # distinct (state, slew, load) points simulated
     states: int = 0
+    passive: list = field(default_factory=list)      # PassiveTables
 
     @property
     def misses(self):
@@ -194,14 +205,25 @@ def _figures(bench, state, record, load):
     }
 
 
-def _slowest(bench, states, measured, slew, load, edge):
-    candidates = []
+FIGURES = ("delay", "slew", "energy")
+
+
+def worst_figures(bench, states, measured, slew, load, edge):
+    """Each figure the worst over the states of one output edge, separately: the largest
+    delay, slew and energy, and the largest bump. state is the state of the largest delay,
+    whose waveforms a default group carries (section 6)."""
+    mine = []
     for state in states:
-        if state.output_edge != edge:
-            continue
-        figures = _figures(bench, state, measured[(state, slew, load)], load)
-        candidates.append((figures["delay"], (state, figures)))
-    return arcmod.slowest(candidates)[1]
+        if state.output_edge == edge:
+            mine.append((state, _figures(bench, state, measured[(state, slew, load)], load)))
+    if not mine:
+        raise ValueError(f"no state with an output {edge}")
+    worst = {}
+    for name in FIGURES:
+        worst[name] = arcmod.slowest((figures[name], figures) for _, figures in mine)[0]
+    worst["bump"] = max(figures["bump"] for _, figures in mine)
+    worst["state"] = arcmod.slowest((figures["delay"], state) for state, figures in mine)[1]
+    return worst
 
 
 def build_tables(bench, arc_states, measured, grid):
@@ -211,23 +233,44 @@ def build_tables(bench, arc_states, measured, grid):
         for edge in EDGES:
             if not any(state.output_edge == edge for state in states):
                 continue
-            rows = {name: [] for name in ("delay", "slew", "energy", "state")}
+            rows = {name: [] for name in FIGURES + ("state",)}
             bump = 0.0
             for slew in grid.slews:
                 row = {name: [] for name in rows}
                 for load in grid.loads:
-                    state, figures = _slowest(bench, states, measured, slew, load, edge)
-                    for name in ("delay", "slew", "energy"):
-                        row[name].append(figures[name])
-                    row["state"].append(state.label())
-                    bump = max(bump, figures["bump"])
+                    worst = worst_figures(bench, states, measured, slew, load, edge)
+                    for name in FIGURES:
+                        row[name].append(worst[name])
+                    row["state"].append(worst["state"].label())
+                    bump = max(bump, worst["bump"])
                 for name in rows:
                     rows[name].append(row[name])
             result.delay[edge], result.slew[edge] = rows["delay"], rows["slew"]
             result.energy[edge], result.state[edge] = rows["energy"], rows["state"]
             result.bump[edge] = bump
         tables.append(result)
+    check_default_groups(tables)
     return tables
+
+
+def check_default_groups(tables):
+    """A default group's delay is never below a when group's of the same pin and edge."""
+    for default in tables:
+        if default.arc.when:
+            continue
+        for other in tables:
+            arc = other.arc
+            if not arc.when or (arc.related_pin, arc.output) != (default.arc.related_pin, default.arc.output):
+                continue
+            for edge, rows in other.delay.items():
+                if edge not in default.delay:
+                    raise ValueError(f"{arc.related_pin}->{arc.output}: the default group has no {edge} "
+                                     f"table but the group when {arc.when} has one")
+                for row, mine in zip(rows, default.delay[edge]):
+                    for value, own in zip(row, mine):
+                        if own < value:
+                            raise ValueError(f"{arc.related_pin}->{arc.output} {edge}: the default group's "
+                                             f"delay {own:.4e} s is below {value:.4e} s when {arc.when}")
 
 
 def check_row(arc, edge, figure, check, measured, value, round_number=0, **extra):
@@ -246,12 +289,54 @@ def check_rows(bench, arc_states, tables, measured, grid, round_number):
     for (arc, states), table in zip(arc_states, tables):
         for edge in table.delay:
             for check in grid.check_points():
-                _, figures = _slowest(bench, states, measured, check.slew, check.load, edge)
+                figures = worst_figures(bench, states, measured, check.slew, check.load, edge)
                 for name, values in (("delay", table.delay[edge]), ("slew", table.slew[edge])):
                     predicted = interpolate(grid.slews, grid.loads, values, check.slew, check.load)
                     label = f"{arc.related_pin}->{arc.output}" + (f" when {arc.when}" if arc.when else "")
                     rows.append(check_row(label, edge, name, check, figures[name], predicted, round_number))
     return rows
+
+
+# ------------------------------------------------------------------------------
+# Input edges that hold the output
+# ------------------------------------------------------------------------------
+
+def passive_energy(bench, state, record, load):
+    try:
+        return measure.internal_energy(record, bench.vdd, load, None, bench.static_currents(state))
+    except measure.MeasureError as error:
+        raise RunError(f"{bench.cell.name}, {state.label()}: {error}") from None
+
+
+def build_passive(bench, passive_states, measured, slews, load):
+    """Each group's energy a slew and edge, the largest over the states it covers."""
+    tables = []
+    for spec, states in passive_states:
+        result = PassiveTables(spec, load)
+        for edge in EDGES:
+            mine = [state for state in states if state.input_edge == edge]
+            if not mine:
+                continue
+            values, labels = [], []
+            for slew in slews:
+                energy, state = arcmod.slowest(
+                    (passive_energy(bench, state, measured[(state, slew, load)], load), state) for state in mine)
+                values.append(energy)
+                labels.append(state.label())
+                result.bump = max([result.bump] + [measured[(state, slew, load)]["bump"] for state in mine])
+            result.energy[edge], result.state[edge] = values, labels
+        tables.append(result)
+    return tables
+
+
+def run_passive(engine, bench, passive_states, drive, grid, stage):
+    """Records of every state at every slew of the written grid, into its first load."""
+    states = list(dict.fromkeys(state for _, group in passive_states for state in group))
+    load = grid.loads[0]
+    jobs = [(state, slew, load, drive[state]) for state in states for slew in grid.slews]
+    records = run_settled(engine, bench, jobs, stage)
+    measured = {(state, slew, load): record for (state, slew, load, _), record in zip(jobs, records)}
+    return build_passive(bench, passive_states, measured, grid.slews, load), len(jobs)
 
 
 # ------------------------------------------------------------------------------
@@ -262,7 +347,9 @@ def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
     bench = CellBench(kit, corner, cell)
     arc_states = [(arc, arcmod.arc_states(cell, arc)) for arc in cell.arcs]
     all_states = list(dict.fromkeys(state for _, states in arc_states for state in states))
-    drive, leak = static_figures(engine, bench, all_states, cell)
+    passive_states = arcmod.held_groups(cell)
+    held = list(dict.fromkeys(state for _, states in passive_states for state in states))
+    drive, leak = static_figures(engine, bench, all_states + held, cell)
 
     grid = Grid(tuple(cell.slews), tuple(cell.loads))
     measured, history = {}, []
@@ -280,6 +367,11 @@ def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
             break
         grid = grid.refined([(row["check"], row["ratio"]) for row in checks])
 
+    passive, held_points = [], 0
+    if passive_states:
+        stage = f"{corner.name} {cell.name} edges that hold the output"
+        passive, held_points = run_passive(engine, bench, passive_states, drive, grid, stage)
+
     pin_caps = {}
     on_grid = set(grid.points())
     for pin in cell.inputs:
@@ -295,4 +387,4 @@ def characterise(engine, kit, corner, cell, refine_rounds=REFINE_ROUNDS):
             if values:
                 pin_caps.setdefault(pin, {})[edge] = (statistics.median(values), min(values), max(values))
     return CellResult(cell, corner, grid, tables, pin_caps, leak, checks, history, round_number,
-                      len(measured), len(all_states))
+                      len(measured) + held_points, len(all_states) + len(held), passive)

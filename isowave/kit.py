@@ -4,7 +4,7 @@
 import os
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
@@ -74,6 +74,13 @@ class ArcSpec:
     timing_type: str
 
 
+@dataclass(frozen=True)
+class PassiveSpec:
+    """An input pin's own internal_power group: energy of an edge that leaves the outputs."""
+    pin: str
+    when: str | None
+
+
 @dataclass
 class CellSpec:
     name: str
@@ -84,6 +91,7 @@ class CellSpec:
     slews: list                  # seconds
     loads: list                  # farads
     footprint: str | None = None
+    passive: list = field(default_factory=list)      # PassiveSpec, in the shipped order
 
 
 def _unquote(value):
@@ -167,6 +175,17 @@ class LibertyFile:
     def cell_names(self):
         return [str(cell.args[0]).strip('"') for cell in self.group.get_groups("cell")]
 
+    def area(self, name):
+        for cell in self.group.get_groups("cell"):
+            if str(cell.args[0]).strip('"') == name:
+                if cell.get("area") is None:
+                    raise InputError(f"cell {name} of {self.path.name} has no area")
+                try:
+                    return float(str(cell["area"]))
+                except ValueError:
+                    raise InputError(f"cell {name} of {self.path.name} has an unreadable area") from None
+        raise InputError(f"cell {name} is not in {self.path.name}")
+
     def cell(self, name):
         if name in self._cells:
             return self._cells[name]
@@ -179,13 +198,18 @@ class LibertyFile:
 
     def _read_cell(self, group):
         name = str(group.args[0]).strip('"')
-        inputs, outputs, arcs = [], {}, []
+        inputs, outputs, arcs, passive = [], {}, [], []
         grid = None
         for pin in group.get_groups("pin"):
             pin_name = str(pin.args[0]).strip('"')
             direction = _unquote(pin["direction"])
             if direction == "input":
                 inputs.append(pin_name)
+                for power in pin.get_groups("internal_power"):
+                    related = _unquote(power.get("related_pin"))
+                    if related not in (None, pin_name):
+                        raise InputError(f"{name}: pin {pin_name} has internal power related to {related}")
+                    passive.append(PassiveSpec(pin_name, _unquote(power.get("when"))))
                 continue
             if direction != "output":
                 raise InputError(f"{name}: pin {pin_name} is {direction}, not handled yet")
@@ -216,6 +240,7 @@ class LibertyFile:
             slews=[value * time_unit for value in grid[0]],
             loads=[value * cap_unit for value in grid[1]],
             footprint=_unquote(group.get("cell_footprint")),
+            passive=passive,
         )
 
 

@@ -80,21 +80,8 @@ def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp
         raise MeasureError(f"waveform ends at {time[-1]:.4g} s before the stop time {t_stop:.4g} s")
     q_in_ramp = -window_integral(time, columns["iin"], *ramp)
 
-    # A buffer's output can settle while its inner node still draws charge, so the
-    # supply and input currents must have died down as well, or hold a steady level
-    # within 1% over the last two tenths: leakage at 150 C can pass 1% of the peak of
-    # a slow edge. Means are taken because trapezoidal integration rings from step to step.
     target = vdd if output_edge == "rise" else 0.0
-    span = time[-1] - time[0]
-    tail = time >= time[-1] - TAIL_FRACTION * span
-    before = (time >= time[-1] - 2 * TAIL_FRACTION * span) & ~tail
-    quiet = True
-    for name in ("ivdd", "iin"):
-        limit = SETTLE_FRACTION * np.max(np.abs(columns[name]))
-        last = _mean(time, columns[name], tail)
-        steady = before.sum() >= 2 and abs(last - _mean(time, columns[name], before)) <= SETTLE_FRACTION * abs(last)
-        quiet = quiet and (abs(last) <= limit or steady)
-    settled = bool(abs(float(vout[-1]) - target) <= SETTLE_FRACTION * vdd and quiet)
+    settled = bool(abs(float(vout[-1]) - target) <= SETTLE_FRACTION * vdd and _quiet(time, columns))
     if not settled:
         # A run cut short may not reach the outer levels yet; it is run again longer.
         return {"t_stop": float(t_stop), "v_out_end": float(vout[-1]), "settled": False}
@@ -116,6 +103,52 @@ def reduce_transient(columns, vdd, input_edge, output_edge, levels, t_stop, ramp
     excess = (start_rail - early) if output_edge == "rise" else (early - start_rail)
     record["bump"] = float(max(0.0, excess.max())) if early.size else 0.0
     return record
+
+
+def _quiet(time, columns):
+    """Supply and input currents have died down or hold a steady level.
+
+    A buffer's output can settle while its inner node still draws charge, so the
+    supply and input currents must have died down as well, or hold a steady level
+    within 1% over the last two tenths: leakage at 150 C can pass 1% of the peak of
+    a slow edge. Means are taken because trapezoidal integration rings from step to step.
+    """
+    span = time[-1] - time[0]
+    tail = time >= time[-1] - TAIL_FRACTION * span
+    before = (time >= time[-1] - 2 * TAIL_FRACTION * span) & ~tail
+    for name in ("ivdd", "iin"):
+        limit = SETTLE_FRACTION * np.max(np.abs(columns[name]))
+        last = _mean(time, columns[name], tail)
+        steady = before.sum() >= 2 and abs(last - _mean(time, columns[name], before)) <= SETTLE_FRACTION * abs(last)
+        if not (abs(last) <= limit or steady):
+            return False
+    return True
+
+
+def reduce_passive(columns, vdd, input_edge, level, levels, t_stop, ramp):
+    """Compact record of an input edge that leaves the output at level: input crossings,
+    charges, settling, and as bump the output's largest excursion from its level."""
+    time = columns["time"]
+    vin, vout = columns["vin"], columns["vout"]
+    if time[-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"waveform ends at {time[-1]:.4g} s before the stop time {t_stop:.4g} s")
+    if level not in (0, 1):
+        raise ValueError(f"output level {level!r} is not 0 or 1")
+    q_in_ramp = -window_integral(time, columns["iin"], *ramp)
+    target = vdd * level
+    settled = bool(abs(float(vout[-1]) - target) <= SETTLE_FRACTION * vdd and _quiet(time, columns))
+    if not settled:
+        return {"t_stop": float(t_stop), "v_out_end": float(vout[-1]), "settled": False}
+    return {
+        "t_stop": float(t_stop),
+        "in": {f"{value:.4f}": crossing(time, vin, value * vdd, input_edge) for value in levels},
+        "out": {},
+        "q_vdd": -integral(time, columns["ivdd"]),
+        "q_in_ramp": q_in_ramp,
+        "v_out_end": float(vout[-1]),
+        "settled": True,
+        "bump": float(np.max(np.abs(vout - target))),
+    }
 
 
 def _mean(time, wave, inside):
@@ -141,10 +174,13 @@ def slew(record, lower, upper, edge, derate=1.0):
 
 def internal_energy(record, vdd, load, output_edge, static):
     """Supply energy of one edge, less leakage and the load's C vdd^2 where vdd charges it.
+    output_edge is None for an input edge that leaves the output where it is.
 
     static holds the supply currents of the start and end vectors from the static bench.
     The first leaks up to the input's 50% crossing, the second after it.
     """
+    if output_edge not in ("rise", "fall", None):
+        raise ValueError(f"output edge {output_edge!r}")
     if static is None or len(static) != 2 or not all(np.isfinite(static)):
         raise MeasureError("no static supply current for the leakage")
     switch = record["in"][level_key(0.5)]

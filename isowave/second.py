@@ -9,18 +9,18 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcmod
 from . import measure
 from .benches import RAMP_START, CellBench, spice_ports
-from .ecsm import EDGES, bound, drive_currents, run_settled
+from .ecsm import EDGES, bound, drive_currents, passive_energy, run_settled
 from .files import write_atomic
 from .gate import bench_context, library_parser, recorded_grid, records_folder
 from .grid import MEAN
 from .kit import InputError, LibertyFile
-from .liberty.tables import interpolate, read_timing_tables
+from .liberty.tables import interpolate, interpolate_1d, read_timing_tables
 from .spice.run import LOG_FAILURE, Engine, RunError, run_folder
 
 FIGURES = ("delay", "slew", "energy", "bump")
@@ -94,6 +94,44 @@ quit
 """
 
 
+# An input edge that leaves the output where it is: energy and the output's excursion
+PASSIVE_DECK = """\
+* isowave second simulation: {cell} {label} at {corner}
+.include {header}
+.include {netlist}
+.temp {temp}
+.option reltol=1e-4
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{sources}
+xdut {ports} {cell}
+cload {output} 0 {load}
+
+.control
+set num_threads=1
+tran {tmax} {tstop} 0 {tmax}
+meas tran input_half when v({related})={half} {input_edge}=LAST
+meas tran supply_charge integ i(vvdd) from=0 to={tstop}
+meas tran output_high max v({output}) from=0 to={tstop}
+meas tran output_low min v({output}) from=0 to={tstop}
+alter @v{related}[pulse] = [ {end} {end} 0 1p 1p 1 2 ]
+op
+let end_current = -i(vvdd)
+print end_current
+alter @v{related}[pulse] = [ {start} {start} 0 1p 1p 1 2 ]
+op
+let start_current = -i(vvdd)
+print start_current
+quit
+.endc
+.end
+"""
+
+PASSIVE_MEASURES = ("input_half", "supply_charge", "output_high", "output_low", "start_current", "end_current")
+PASSIVE_FIGURES = ("energy", "bump")
+
+
 def _number(value):
     return f"{value:.6e}"
 
@@ -137,6 +175,44 @@ def deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
         slew_first=_number(lower if edge == "rise" else upper),
         slew_second=_number(upper if edge == "rise" else lower),
         peak="min" if edge == "rise" else "max", start=f"{start:g}", end=f"{end:g}")
+
+
+def passive_deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
+    """Plain deck of an input edge that holds the output, measured by ngspice's meas lines."""
+    vdd = bench.vdd
+    full = bench.full_ramp(slew, state.input_edge)
+    start, end = (0.0, vdd) if state.input_edge == "rise" else (vdd, 0.0)
+    levels = state.start_levels()
+    sources = []
+    for pin in bench.cell.inputs:
+        name = pin.lower()
+        if pin == state.related_pin:
+            sources.append(f"v{name} {name} 0 pulse({start:g} {end:g} {_number(RAMP_START)} "
+                           f"{_number(full)} {_number(full)} 1 2)")
+        else:
+            sources.append(f"v{name} {name} 0 {vdd if levels[pin] else 0.0:g}")
+    return PASSIVE_DECK.format(
+        cell=bench.cell.name, label=state.label(), corner=bench.corner.name, header=header, netlist=netlist,
+        temp=f"{bench.corner.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+        ports=spice_ports(bench.kit, bench.cell), output=bench.output.lower(), load=_number(load),
+        tmax=_number(t_max), tstop=_number(t_stop), related=state.related_pin.lower(),
+        input_edge=state.input_edge, half=_number(0.5 * vdd), start=f"{start:g}", end=f"{end:g}")
+
+
+def passive_deck_figures(values, vdd, level, t_stop):
+    """Internal energy (supply less leakage, no load charged) and the output's largest
+    excursion from its level."""
+    if not 0.0 < values["input_half"] < t_stop:
+        raise SecondError(f"input midpoint {values['input_half']:.4g} s lies outside the run")
+    supply = -vdd * values["supply_charge"]
+    leakage = vdd * (values["start_current"] * values["input_half"]
+                     + values["end_current"] * (t_stop - values["input_half"]))
+    target = vdd * level
+    return {
+        "energy": supply - leakage,
+        "bump": max(abs(values["output_high"] - target), abs(values["output_low"] - target)),
+        "supply": supply,
+    }
 
 
 def read_measures(text, names=MEASURES):
@@ -187,7 +263,7 @@ def deck_figures(values, vdd, load, output_edge, derate, t_stop):
     }
 
 
-def run_deck(kit, folder, text):
+def run_deck(kit, folder, text, names=MEASURES):
     folder = run_folder(kit, folder, text).parent
     with open(folder / "ngspice.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
@@ -196,7 +272,7 @@ def run_deck(kit, folder, text):
     if code != 0:
         raise SecondError(f"{folder / 'deck.sp'}: ngspice exited with {code}")
     try:
-        return read_measures(output)
+        return read_measures(output, names)
     except SecondError as error:
         raise SecondError(f"{folder / 'deck.sp'}: {error}") from None
 
@@ -247,7 +323,8 @@ def arc_label(arc):
 
 
 def table_rows(arc_states, tables, deck, check, grid):
-    """Written delay and slew tables at the check point against the deck's slowest state."""
+    """Written delay and slew tables at the check point against the deck, each figure the
+    worst over the arc's states of that edge (section 6)."""
     rows = []
     for (arc, states), values in zip(arc_states, tables):
         for edge in EDGES:
@@ -256,29 +333,52 @@ def table_rows(arc_states, tables, deck, check, grid):
             mine = [state for state in states if state.output_edge == edge]
             if not mine:
                 raise SecondError(f"{arc_label(arc)} has a {edge} table but no such state")
-            _, state = arcmod.slowest((deck[state]["delay"], state) for state in mine)
             for figure, name in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
                 table = interpolate(grid.slews, grid.loads, values[name], check.slew, check.load)
-                rows.append(table_row(arc_label(arc), edge, figure, deck[state][figure], table))
+                measured = arcmod.slowest((deck[state][figure], state) for state in mine)[0]
+                rows.append(table_row(arc_label(arc), edge, figure, measured, table))
     return rows
 
 
 def read_energy_tables(library, cell_name):
-    """rise_power and fall_power of every internal_power group, in joules, by (related pin, when)."""
+    """rise_power and fall_power of every output pin's internal_power group, in joules,
+    by (related pin, when)."""
+    return _energy_groups(library, cell_name, "output")
+
+
+def read_passive_tables(library, cell_name):
+    """rise_power and fall_power of every input pin's internal_power group, in joules,
+    by (pin, when), each as (index_1 in seconds, values)."""
+    return _energy_groups(library, cell_name, "input")
+
+
+def _energy_groups(library, cell_name, direction):
     unit = library.header["cap_unit"] * library.header["voltage_unit"] ** 2
+    time_unit = library.header["time_unit"]
     found = {}
     for cell in library.group.get_groups("cell"):
         if str(cell.args[0]).strip('"') != cell_name:
             continue
         for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') != direction:
+                continue
             for group in pin.get_groups("internal_power"):
                 when = str(group["when"]).strip('"') if group.get("when") else None
                 tables = {}
                 for edge in EDGES:
                     for table in group.get_groups(f"{edge}_power"):
                         values = table.get_array("values").tolist()
-                        tables[edge] = [[value * unit for value in row] for row in values]
-                found[(str(group["related_pin"]).strip('"'), when)] = tables
+                        if direction == "output":
+                            tables[edge] = [[value * unit for value in row] for row in values]
+                        else:
+                            index = [value * time_unit for value in table.get_array("index_1").ravel()]
+                            (row,) = values
+                            tables[edge] = (index, [value * unit for value in row])
+                if direction == "output":
+                    key = (str(group["related_pin"]).strip('"'), when)
+                else:
+                    key = (str(pin.args[0]).strip('"'), when)
+                found[key] = tables
     return found
 
 
@@ -293,13 +393,41 @@ def energy_table_rows(arc_states, energy_tables, deck, check, grid):
             mine = [state for state in states if state.output_edge == edge]
             if not mine:
                 raise SecondError(f"{arc_label(arc)} has a {edge}_power table but no such state")
-            _, state = arcmod.slowest((deck[state]["delay"], state) for state in mine)
             table = interpolate(grid.slews, grid.loads, values, check.slew, check.load)
-            measured = deck[state]["energy"]
+            measured = arcmod.slowest((deck[state]["energy"], state) for state in mine)[0]
             share, floor = ENERGY_TABLE_BOUND
             limit = max(share * abs(measured), floor)
             rows.append({"state": f"{arc_label(arc)} {edge}", "figure": "table_energy", "deck": measured,
                          "other": table, "difference": table - measured, "bound": limit,
+                         "ratio": abs(table - measured) / limit})
+    return rows
+
+
+def passive_label(spec):
+    return f"{spec.pin}" + (f" when {spec.when}" if spec.when else "")
+
+
+def passive_table_rows(passive_states, passive_tables, deck, slew):
+    """Written input-pin energy at the check slew against the deck, each group's worst
+    state, within 5% or 0.1 fJ."""
+    rows = []
+    for spec, states in passive_states:
+        tables = passive_tables.get((spec.pin, spec.when))
+        if tables is None:
+            raise SecondError(f"pin {passive_label(spec)} has no internal_power group")
+        for edge in EDGES:
+            mine = [state for state in states if state.input_edge == edge]
+            if not mine:
+                continue
+            if edge not in tables:
+                raise SecondError(f"pin {passive_label(spec)} has no {edge}_power table")
+            index, values = tables[edge]
+            table = interpolate_1d(index, values, slew)
+            measured = arcmod.slowest((deck[state]["energy"], state) for state in mine)[0]
+            share, floor = ENERGY_TABLE_BOUND
+            limit = max(share * abs(measured), floor)
+            rows.append({"state": f"{passive_label(spec)} {edge}", "figure": "table_passive_energy",
+                         "deck": measured, "other": table, "difference": table - measured, "bound": limit,
                          "ratio": abs(table - measured) / limit})
     return rows
 
@@ -338,6 +466,9 @@ class SecondResult:
     energy_rows: list            # written energy tables, within 5% or 0.1 fJ
     edge_swaps: list
     figure_swaps: list
+    held: list = field(default_factory=list)         # input edges that hold the output
+    passive_rows: list = field(default_factory=list)  # their records against the decks
+    passive_table_rows: list = field(default_factory=list)
 
 
 def second_cell(engine, kit, corner, library, cell_name, header, netlist, folder, jobs=1):
@@ -347,9 +478,11 @@ def second_cell(engine, kit, corner, library, cell_name, header, netlist, folder
     check = check_point(grid)
     arc_states = [(arc, arcmod.arc_states(cell, arc)) for arc in cell.arcs]
     states = list(dict.fromkeys(state for _, group in arc_states for state in group))
+    passive_states = arcmod.held_groups(cell)
+    held = list(dict.fromkeys(state for _, group in passive_states for state in group))
 
     # Characterisation's figures, through the build's cache
-    drive = drive_currents(engine, bench, states)
+    drive = drive_currents(engine, bench, states + held)
     jobs_list = [(state, check.slew, check.load, drive[state]) for state in states]
     records = run_settled(engine, bench, jobs_list, f"{corner.name} {cell.name} second simulation")
     theirs = {}
@@ -381,7 +514,46 @@ def second_cell(engine, kit, corner, library, cell_name, header, netlist, folder
     tables = read_timing_tables(library, cell_name)
     rows += table_rows(arc_states, tables, mine, check, grid)
     energy_rows = energy_table_rows(arc_states, read_energy_tables(library, cell_name), mine, check, grid)
-    return SecondResult(check, states, rows, energy_rows, *swap_rows(states, mine, theirs))
+    result = SecondResult(check, states, rows, energy_rows, *swap_rows(states, mine, theirs))
+    if held:
+        second_passive(result, engine, kit, bench, passive_states, held, drive, grid.loads[0],
+                       library, header, netlist, folder, jobs)
+    return result
+
+
+def second_passive(result, engine, kit, bench, passive_states, held, drive, load, library, header, netlist,
+                   folder, jobs):
+    """Input edges that hold the output, at the check slew into characterisation's load."""
+    slew = result.check.slew
+    stage = f"{bench.corner.name} {bench.cell.name} second simulation, edges that hold the output"
+    records = run_settled(engine, bench, [(state, slew, load, drive[state]) for state in held], stage)
+    theirs = {state: {"energy": passive_energy(bench, state, record, load), "bump": record["bump"]}
+              for state, record in zip(held, records)}
+    decks = []
+    for number, (state, record) in enumerate(zip(held, records)):
+        _, t_max = bench.stop_time(slew, load, state.input_edge, drive[state])
+        text = passive_deck_text(bench, state, slew, load, record["t_stop"], t_max, header, netlist)
+        decks.append((Path(folder) / bench.cell.name / f"held{number}", text, record["t_stop"]))
+
+    def one(item):
+        path, text, _ = item
+        return run_deck(kit, path, text, PASSIVE_MEASURES)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        values = list(pool.map(one, decks))
+    mine = {}
+    for state, found, (path, _, t_stop) in zip(held, values, decks):
+        try:
+            mine[state] = passive_deck_figures(found, bench.vdd, state.level, t_stop)
+        except SecondError as error:
+            raise SecondError(f"{path / 'deck.sp'}: {error}") from None
+    result.held = held
+    result.passive_rows = [engine_row(state, f"passive_{figure}", mine[state][figure], theirs[state][figure],
+                                      mine[state]["supply"] if figure == "energy" else None,
+                                      {f"passive_{name}": bound for name, bound in ENGINE_BOUNDS.items()})
+                           for state in held for figure in PASSIVE_FIGURES]
+    result.passive_table_rows = passive_table_rows(passive_states, read_passive_tables(library, bench.cell.name),
+                                                   mine, slew)
 
 
 def share(row):
@@ -411,6 +583,22 @@ def figure_lines(result):
     lines.append(f"second_energy_table_difference_fj = {1e15 * max(abs(row['difference']) for row in energy):.6f}")
     lines.append(f"second_energy_table_difference_pct = {max(share(row) for row in energy):.4f}")
     lines.append(f"second_energy_table_use_of_bound_pct = {100 * max(row['ratio'] for row in energy):.3f}")
+
+    if result.held:
+        lines.append(f"second_passive_states = {len(result.held)}")
+        for figure in PASSIVE_FIGURES:
+            row = worst(result.passive_rows, f"passive_{figure}")
+            unit, factor = UNITS[figure]
+            largest = max(abs(other["difference"]) for other in result.passive_rows
+                          if other["figure"] == f"passive_{figure}")
+            lines.append(f"second_passive_{figure}_difference_{unit} = {factor * largest:.6f}")
+            lines.append(f"second_passive_{figure}_use_of_bound_pct = {100 * row['ratio']:.3f}")
+        passive = result.passive_table_rows
+        if not passive:
+            raise SecondError("no written input-pin energy table was compared")
+        lines.append(f"second_passive_table_rows = {len(passive)}")
+        lines.append(f"second_passive_table_difference_fj = {1e15 * max(abs(row['difference']) for row in passive):.6f}")
+        lines.append(f"second_passive_table_use_of_bound_pct = {100 * max(row['ratio'] for row in passive):.3f}")
 
     for figure in FIGURES:
         rows = [row for row in result.edge_swaps if row["figure"] == figure]
@@ -452,7 +640,8 @@ def main(argv=None):
         sys.stderr.write(f"second: failed run: {error}\n")
         return 1
 
-    write_rows(build / f"second_{arguments.cell}.csv", result.rows + result.energy_rows)
+    write_rows(build / f"second_{arguments.cell}.csv",
+               result.rows + result.energy_rows + result.passive_rows + result.passive_table_rows)
     print("\n".join(lines))
     return 0
 

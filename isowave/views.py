@@ -65,6 +65,29 @@ def opensta_spef(spef, netlist, top, lib):
     return {"nets": int(nets.group(1))}
 
 
+HELD_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "held_power.tcl"
+HELD_NETLIST = Path(__file__).resolve().parent.parent / "tests" / "cases" / "mux_held.v"
+_POWER_LINE = re.compile(r"^isowave: internal (\S+) switching (\S+) leakage (\S+)$", re.M)
+
+
+def opensta_held_power(lib, level, slew):
+    """OpenSTA's power of one mux2_1 whose S toggles once every 10 time units, A0 = A1 = level.
+
+    slew is in the library's time unit. Returns watts; any warning or error fails.
+    """
+    if not Path(lib).is_file():
+        raise ViewError(f"{lib} not found")
+    env = dict(os.environ, ISOWAVE_LIB=str(lib), ISOWAVE_NETLIST=str(HELD_NETLIST),
+               ISOWAVE_LEVEL=str(int(level)), ISOWAVE_SLEW=f"{slew:g}")
+    code, output = _run(["sta", "-no_init", "-no_splash", "-exit", str(HELD_SCRIPT)], env=env)
+    problems = [line for line in output.splitlines() if TOOL_PROBLEM.search(line)]
+    found = _POWER_LINE.search(output)
+    if code != 0 or problems or not found:
+        raise ViewError(f"OpenSTA power on {Path(lib).name}: exit {code}; "
+                        + " | ".join(problems[:5] or [output.strip()[-300:]]))
+    return dict(zip(("internal", "switching", "leakage"), (float(value) for value in found.groups())))
+
+
 def _buffer_and_inverter(lib):
     """Single-input cells by function, for libraries too small for ABC."""
     library = LibertyFile(lib)
@@ -120,6 +143,57 @@ def yosys_map(lib, design, top):
     return {"cells": used}
 
 
+INSTANCE_TOP = "cell_mix"
+
+
+def instance_design(library):
+    """Verilog with one instance of every cell of a library, each on wires of its own."""
+    ports, lines = [], []
+    for number, name in enumerate(library.cell_names()):
+        cell = library.cell(name)
+        connections = []
+        for pin in list(cell.inputs) + list(cell.outputs):
+            wire = f"c{number}_{pin.lower()}"
+            ports.append(f"{'input' if pin in cell.inputs else 'output'} wire {wire}")
+            connections.append(f".{pin}({wire})")
+        lines.append(f"    {name} u{number} ({', '.join(connections)});")
+    return (f"// Written by isowave.views: one instance a cell of {library.path.name}\n"
+            f"module {INSTANCE_TOP} (\n    " + ",\n    ".join(ports) + "\n);\n" + "\n".join(lines) + "\nendmodule\n")
+
+
+def yosys_instances(lib):
+    """Yosys links one instance of every cell against the Liberty and gives each its area.
+
+    This stands beside the ABC mapping for cells that ABC cannot map onto: its genlib
+    reader needs a two-input AND, NAND, OR or NOR gate, which none of the planned cells is.
+    """
+    lib = Path(lib).resolve()
+    if not lib.is_file():
+        raise ViewError(f"{lib} not found")
+    library = LibertyFile(lib)
+    names = library.cell_names()
+    with tempfile.TemporaryDirectory(prefix="isowave-yosys-", dir="/tmp") as work:
+        design = Path(work) / f"{INSTANCE_TOP}.v"
+        design.write_text(instance_design(library))
+        steps = [f"read_liberty -lib {lib}", f"read_verilog {design}", f"hierarchy -check -top {INSTANCE_TOP}",
+                 f"tee -o area.txt stat -liberty {lib}"]
+        steps += [f"select -assert-count 1 t:{name}" for name in names]
+        code, output = _run(["yosys", "-q", "-p", "; ".join(steps)], env=dict(os.environ, TMPDIR="/tmp"), cwd=work)
+        report = (Path(work) / "area.txt").read_text() if (Path(work) / "area.txt").is_file() else ""
+    problems = [line for line in output.splitlines() if TOOL_PROBLEM.search(line)]
+    if code != 0 or problems or not report:
+        raise ViewError(f"Yosys on {lib.name}: exit {code}; " + " | ".join(problems[:5] or [output.strip()[-300:]]))
+    area = re.search(r"Chip area for module '\\?cell_mix':\s*([0-9.]+)", report)
+    try:
+        expected = sum(library.area(name) for name in names)
+    except InputError as error:
+        raise ViewError(f"Yosys on {lib.name}: {error}") from None
+    if not area or abs(float(area.group(1)) - expected) > 1e-3 * expected:
+        raise ViewError(f"Yosys on {lib.name}: chip area {area.group(1) if area else 'missing'}, "
+                        f"the cells' areas add up to {expected:g}")
+    return {"cells": names, "area": float(area.group(1))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m isowave.views")
     parser.add_argument("libs", nargs="*")
@@ -133,8 +207,10 @@ def main(argv=None):
         try:
             read = opensta_read(lib)
             mapped = yosys_map(lib, arguments.design, arguments.top)
+            linked = yosys_instances(lib)
             print(f"{lib}: OpenSTA read {read['library']} ({read['cells']} cells, {read['temperature']:g} C) "
-                  f"with no warning; Yosys mapped {arguments.top} onto {', '.join(mapped['cells'])}")
+                  f"with no warning; Yosys mapped {arguments.top} onto {', '.join(mapped['cells'])} "
+                  f"and linked one instance of each of its {len(linked['cells'])} cells")
         except (ViewError, InputError) as error:
             print(f"{lib}: {error}")
             failed += 1

@@ -40,6 +40,21 @@ def small_library(tmp_path_factory):
     return {"lib": path, "header": header, "netlist": kit.netlist, "folder": folder, "result": result}
 
 
+@pytest.fixture(scope="session")
+def mux2_library(tmp_path_factory):
+    """mux2_1 at hot125 on a 2x2 grid, written as Liberty, with its held-output edges."""
+    folder = tmp_path_factory.mktemp("mux2")
+    kit = Kit("ihp-sg13g2")
+    corner = kit.corner("hot125", LIMITS)
+    shipped = kit.shipped(corner).cell("sg13g2_mux2_1")
+    cell = dataclasses.replace(shipped, slews=[18.6e-12, 174e-12], loads=[1e-15, 10e-15])
+    engine = Engine(kit, build=folder / "build", jobs=2)
+    result = ecsm.characterise(engine, kit, corner, cell, refine_rounds=0)
+    path = folder / "isowave_sg13g2_hot125.lib"
+    LibertyWriter(corner, kit.shipped(corner).header, "test").write(path, [result], {cell.name: kit.area(cell.name)})
+    return {"lib": path, "folder": folder, "result": result, "corner": corner, "kit": kit}
+
+
 @pytest.fixture
 def bench_environment(monkeypatch):
     """Sets the sign-off's bench variables for the small library and one run folder."""

@@ -139,3 +139,30 @@ def test_one_point_slew_axis_raises():
 def test_one_point_load_axis_raises():
     with pytest.raises(ValueError):
         interpolate(INDEX_1, [10.0], [[1.0], [2.0], [3.0]], 1.5, 10.0)
+
+
+# ------------------------------------------------------------------------------
+# One-dimensional tables of input-pin energy
+# ------------------------------------------------------------------------------
+
+PASSIVE_INDEX = (1.0, 2.0, 4.0, 8.0)
+PASSIVE_VALUES = (3.0, 5.0, 4.0, 10.0)
+
+
+@pytest.mark.parametrize("x, expected", [
+    (1.5, 4.0),            # first interval, off the grid
+    (3.0, 4.5),            # middle interval
+    (6.0, 7.0),            # last interval
+    (2.0, 5.0),            # on a grid point
+    (10.0, 13.0),          # beyond the last point
+    (0.5, 2.0),            # below the first point
+])
+def test_one_dimensional_lookup(x, expected):
+    from isowave.liberty.tables import interpolate_1d
+    assert interpolate_1d(PASSIVE_INDEX, PASSIVE_VALUES, x) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_one_dimensional_lookup_with_a_short_row_fails():
+    from isowave.liberty.tables import interpolate_1d
+    with pytest.raises(ValueError):
+        interpolate_1d(PASSIVE_INDEX, PASSIVE_VALUES[:3], 3.0)

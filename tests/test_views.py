@@ -7,7 +7,7 @@ import pytest
 
 import os
 
-from isowave.views import ViewError, opensta_read, opensta_spef, yosys_map
+from isowave.views import ViewError, instance_design, opensta_read, opensta_spef, yosys_instances, yosys_map
 
 CASES = Path(__file__).resolve().parent / "cases"
 MINIMAL = CASES / "minimal_inv_buf.lib"
@@ -17,6 +17,7 @@ FANOUT_NETLIST = CASES / "fanout_tree.v"
 KIT_TYP = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 INVERTER = "sg13g2_inv_1"
 BUFFER = "sg13g2_buf_1"
+AREAS = {INVERTER: 5.4, BUFFER: 7.2}
 
 
 def minimal_text():
@@ -125,6 +126,42 @@ def test_missing_design_fails(tmp_path):
 def test_missing_library_fails_mapping(tmp_path):
     with pytest.raises(ViewError, match="not found"):
         yosys_map(tmp_path / "absent.lib", DESIGN, "inv_buf")
+
+
+# ------------------------------------------------------------------------------
+# Yosys links one instance of each cell
+# ------------------------------------------------------------------------------
+
+def test_every_cell_is_linked_with_its_area():
+    linked = yosys_instances(MINIMAL)
+    assert linked["cells"] == [INVERTER, BUFFER]
+    assert linked["area"] == pytest.approx(AREAS[INVERTER] + AREAS[BUFFER], rel=1e-6)
+
+
+def test_committed_library_links_every_cell():
+    committed = CASES.parent.parent / "lib" / "isowave_sg13g2_hot125.lib"
+    linked = yosys_instances(committed)
+    assert "sg13g2_nand3_1" in linked["cells"] and len(linked["cells"]) >= 3
+
+
+def test_instance_design_connects_every_pin():
+    from isowave.kit import LibertyFile
+    text = instance_design(LibertyFile(MINIMAL))
+    assert f"{INVERTER} u0 (.A(c0_a), .Y(c0_y));" in text
+    assert f"{BUFFER} u1 (.A(c1_a), .X(c1_x));" in text
+
+
+def test_missing_library_fails_the_link(tmp_path):
+    with pytest.raises(ViewError, match="not found"):
+        yosys_instances(tmp_path / "absent.lib")
+
+
+def test_garbled_area_fails_the_link(tmp_path):
+    text = minimal_text()
+    area = f"area : {AREAS[INVERTER]:g};"
+    path = write(tmp_path, replace_once(text, area, "area : 1x;"))
+    with pytest.raises(ViewError):
+        yosys_instances(path)
 
 
 # ------------------------------------------------------------------------------

@@ -26,6 +26,16 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def interpolate_1d(index_1, values, x):
+    """Linear in the index values, linear beyond the end points."""
+    if len(values) != len(index_1):
+        raise ValueError("table length does not match its index")
+    i = _interval(index_1, x)
+    x0, x1 = index_1[i], index_1[i + 1]
+    u = (x - x0) / (x1 - x0)
+    return (1 - u) * values[i] + u * values[i + 1]
+
+
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

@@ -94,11 +94,31 @@ class LibertyWriter:
                 self._put(2, f'index_1 ("{_row(grid.slews, self.time)}");')
                 self._put(2, f'index_2 ("{_row(grid.loads, self.cap)}");')
                 self._put(1, "}")
+            if result.passive:
+                self._put(1, f"power_lut_template ({self._template('passive', result)}) {{")
+                self._put(2, "variable_1 : input_transition_time;")
+                self._put(2, f'index_1 ("{_row(grid.slews, self.time)}");')
+                self._put(1, "}")
 
     @staticmethod
     def _template(kind, result):
         grid = result.grid
+        if kind == "passive":
+            return f"{kind}_{result.cell.name}_{len(grid.slews)}"
         return f"{kind}_{result.cell.name}_{len(grid.slews)}x{len(grid.loads)}"
+
+    def _passive(self, depth, tables, template, slews):
+        """An input pin's internal_power group, indexed by its own transition only."""
+        self._put(depth, "internal_power () {")
+        if tables.spec.when:
+            self._put(depth + 1, f'when : "{tables.spec.when}";')
+        for edge in ("rise", "fall"):
+            if edge in tables.energy:
+                self._put(depth + 1, f"{edge}_power ({template}) {{")
+                self._put(depth + 2, f'index_1 ("{_row(slews, self.time)}");')
+                self._put(depth + 2, f'values ("{_row(tables.energy[edge], self.energy)}");')
+                self._put(depth + 1, "}")
+        self._put(depth, "}")
 
     # ------------------------------------------------------------------------------
     # Cells
@@ -167,6 +187,9 @@ class LibertyWriter:
                 self._put(3, f"{edge}_capacitance : {_g(median / self.cap)};")
                 self._put(3, f"{edge}_capacitance_range ({_g(low / self.cap)}, {_g(high / self.cap)});")
             self._put(3, f"max_transition : {_g(max(slews) / self.time)};")
+            for tables in result.passive:
+                if tables.spec.pin == pin:
+                    self._passive(3, tables, self._template("passive", result), slews)
             self._put(2, "}")
         self._put(1, "}")
 

@@ -140,7 +140,10 @@ list and fails if a row there names an accuracy gate.
 `.ci/run` installs the packages, runs `make test`, characterises CI's fixed sample afresh (`make
 lib`, `make drive` and `make net`), runs the sign-off of signoff/hot.toml and of
 signoff/corners.toml, each whole, prints signoff/pending, and reads every written Liberty in OpenSTA
-(any warning fails) and in Yosys, which maps tests/cases/inv_buf.v onto it. It also reads
+(any warning fails) and in Yosys, which maps tests/cases/inv_buf.v onto it through ABC and links
+a netlist of one instance of each of its cells, whose areas must add up. ABC cannot map a design
+that uses every cell, because its library reader needs a two-input AND, NAND, OR or NOR gate and
+none of the six planned cells is one (open item plan:views:abc_every_cell). It also reads
 tests/cases/fanout_tree.spef and the fixture SPEF in OpenSTA with their netlists and the kit's typ25
 Liberty (`make views`). A drive model that misses its gates, or a net of the cases that fails its
 checks, fails CI after the sign-off has run. Either sign-off failing fails CI. The time of each

@@ -50,6 +50,7 @@ between samples. The measured figures are defined below.
 | pin capacitance | charge drawn from the ramping source from the start to the end of the input ramp, divided by vdd. Rise and fall are kept separate, and the median over the grid is written with the minimum and maximum as the range. |
 | leakage | power from every source at the `when` state, the supply and each input held high |
 | bump | largest excursion beyond the starting rail before the output reaches its midpoint |
+| held-output energy | an input edge that leaves the output where it is (sg13g2_mux2_1's S with A0 = A1): supply energy over the run less leakage, as internal energy with no load term. The output's largest excursion from its level is kept as its bump. |
 
 Leakage counts the inputs as well as the supply, because gate leakage from an input held high is
 drawn from the driving cell. For sg13g2_inv_2 with A high at cold_m40 the input's part is several
@@ -89,6 +90,17 @@ at most four rounds. A centre that misses adds a point on the axis whose own che
 closer to their bound, unless one of its intervals gains a point already. A cell that still misses
 after the last round is left out of the library and listed with its worst error.
 
+An arc without `when` covers several side states: sg13g2_a21oi_1's B1 three, sg13g2_mux2_1's S
+four, with A0 and A1 two each. Its delay, slew and energy tables are each the largest of their own
+figure over those states, at every grid and check point, and its checks compare against the same
+largest figure. A table that followed the slowest-delay state would jump where that state changes,
+which no added point resolves: at hot125, mux2_1 A0 to X falling at 18.6 ps into 1 fF has its
+slowest delay with A1 = 1 and a slew of 36.07 ps there, while A1 = 0 gives 45.29 ps. The default
+group's delay is thus never below a `when` group's of the same pin, and the writer checks this at
+every grid point before a library is written (tests/test_worst.py). The state of the largest delay
+is kept per point for the ECSM waveforms of section 6 of the architecture. All states of a cell
+share one grid, so a point added for a `when` group is in the default group's tables as well.
+
 ## 4. Caching
 
 Each point's result is stored under a SHA-256 key over the deck header, the point's control stanza,
@@ -110,6 +122,18 @@ derate of the shipped library of that corner, with the corner's own name, voltag
 Each cell has one template for delay and one for power on its written grid, with cell_rise,
 cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc, rise and
 fall pin capacitance, leakage per state and cell_leakage_power (the mean of the states).
+
+An input pin whose shipped cell carries its own internal_power groups (sg13g2_mux2_1's S under
+`(A0 * A1)` and `(!A0 * !A1)`) gets them too: rise_power and fall_power by the input's own
+transition on the written slews (a one-variable template, passive_CELL_N), each the largest
+held-output energy of section 2 over the states of its `when`, measured into the grid's first load
+after the last round. The shipped group without `when` on the same pin is not written. OpenSTA 3.1.0
+adds such a group at duty 1 to every edge of the pin, on top of the `when` group that holds and of
+the output's internal power when the output moves, whose supply energy already includes the
+input's: with both written, `sta::set_debug power 3` shows S's group without `when` at duty 1.00 beside
+`A0*A1` at 0.25, and an S toggle with A0 = A1 = 1 is charged twice its energy. Without it, OpenSTA
+charges an S toggle that holds X the mean of the `when` group's rise and fall energy
+(tests/test_passive.py::test_opensta_charges_an_s_toggle_that_holds_x, within 0.2%).
 
 ## 6. Drive macromodels
 
@@ -250,7 +274,7 @@ edit of measure.py, for example) is simulated again with the code at hand.
 | delay and slew of the records | 0.25% of the deck's figure, or 0.1 ps |
 | internal energy of the records | 0.2% of the deck's supply energy of the edge (vdd times the supply charge), or 0.05 fJ |
 | bump of the records | 2% of the deck's figure, or 0.5 mV |
-| written delay and slew tables at the point, against the slowest state of the arc and edge | 5% or 2 ps |
+| written delay and slew tables at the point, against the largest figure over the states of the arc and edge | 5% or 2 ps |
 
 The energy bound is a share of the supply energy because ngspice's `integ` does not sum trapezoids
 over the time points, as measure.py does. On a rising output the internal energy is the small
@@ -297,6 +321,17 @@ typ25 whose energy is 0.030 fJ. A comparison of the energy tables at these point
 -2.876 fJ). That comparison is applied as the energy_table row of every cell, because without it
 nothing compares the written energy of each edge apart (the sign-off compares each pin's rise plus
 fall energy within a factor of 1.35).
+
+An input edge that holds the output (section 5) gets a deck of its own for every state of the
+groups written, at the check slew into characterisation's load for such edges (the grid's first
+load). Its `meas` lines give the input's 50% crossing, the supply charge, the output's highest and
+lowest value and, by `op`, the start and end vectors' supply currents. Its energy is the supply
+energy less that leakage, and its bump the larger distance of the two extremes from the held level.
+The records are compared within the bounds above, and the written table, read linearly in the slew
+at the check slew, against the largest deck energy over the group's states within 5% or 0.1 fJ.
+At hot125 on its full grid, characterised by `isowave ecsm` on this change with the group without
+`when` still written, mux2_1's four held states used 1.0% of the energy bound and 0.1% of the bump
+bound, and the three written groups 10.6% of theirs.
 
 The planted fault tests/faults/measure_reference_shift.patch times the input crossings from the
 start of the input ramp, 10 ps into the run. Applied to a copy of the project and its build at
