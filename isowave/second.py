@@ -147,6 +147,12 @@ def check_point(grid):
     raise InputError(f"grid of {len(grid.slews)} slews and {len(grid.loads)} loads has no cell centre")
 
 
+def held_source(name, volts):
+    """A side pin held as characterisation holds it: a pulse source that does not move,
+    whose corners at 0 and 1 ps set the same time steps as in the records' runs."""
+    return f"v{name} {name} 0 pulse({volts:g} {volts:g} 0 1p 1p 1 2)"
+
+
 def deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
     """Plain deck of one arc state at one point, measured by ngspice's own meas lines."""
     vdd, thresholds = bench.vdd, bench.thresholds
@@ -160,7 +166,7 @@ def deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
             sources.append(f"v{name} {name} 0 pulse({start:g} {end:g} {_number(RAMP_START)} "
                            f"{_number(full)} {_number(full)} 1 2)")
         else:
-            sources.append(f"v{name} {name} 0 {vdd if levels[pin] else 0.0:g}")
+            sources.append(held_source(name, vdd if levels[pin] else 0.0))
     edge = state.output_edge
     lower = thresholds[f"slew_lower_threshold_pct_{edge}"] * vdd
     upper = thresholds[f"slew_upper_threshold_pct_{edge}"] * vdd
@@ -190,7 +196,7 @@ def passive_deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
             sources.append(f"v{name} {name} 0 pulse({start:g} {end:g} {_number(RAMP_START)} "
                            f"{_number(full)} {_number(full)} 1 2)")
         else:
-            sources.append(f"v{name} {name} 0 {vdd if levels[pin] else 0.0:g}")
+            sources.append(held_source(name, vdd if levels[pin] else 0.0))
     return PASSIVE_DECK.format(
         cell=bench.cell.name, label=state.label(), corner=bench.corner.name, header=header, netlist=netlist,
         temp=f"{bench.corner.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),

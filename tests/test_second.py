@@ -319,3 +319,16 @@ def test_figures_without_a_table_row_fail():
     result = second.SecondResult(second.check_point(Grid((1.0, 3.0), (10.0, 30.0))), [STATE], rows, [], [], [])
     with pytest.raises(second.SecondError):
         second.figure_lines(result)
+
+
+def test_side_pins_are_held_as_characterisation_holds_them():
+    from isowave.benches import CellBench
+    kit = Kit("ihp-sg13g2")
+    corner = kit.corner("hot125", REPOSITORY / "signoff" / "isowave.limits.toml")
+    cell = kit.shipped(corner).cell("sg13g2_nand3_1")
+    bench = CellBench(kit, corner, cell)
+    state = next(state for state in arcs.arc_states(cell, cell.arcs[0]))
+    text = second.deck_text(bench, state, 18.6e-12, 1e-15, 1e-9, 1e-12, "h.spice", "n.spice")
+    held = [line for line in text.splitlines() if line.startswith(("vb ", "vc "))]
+    assert held == ["vb b 0 pulse(1.08 1.08 0 1p 1p 1 2)", "vc c 0 pulse(1.08 1.08 0 1p 1p 1 2)"]
+    assert "alter @vb[pulse] = [ 1.08 1.08 0 1p 1p 1 2 ]" in bench._held("B", 1)

@@ -255,7 +255,8 @@ deck of its own, measured by ngspice's `meas` statements, with the sign-off's mo
 The point is the arithmetic centre of the grid cell at the middle slew and load intervals (interval
 (n - 2) / 2, rounded down and counted from zero, on an axis of n points). The deck has the input
 ramp, load, stop time, largest step and reltol (1e-4) of characterisation's point, and its side
-pins are DC sources. Its figures are defined below.
+pins are held by pulse sources that do not move, as characterisation holds them, because their
+corners at 0 and 1 ps set the same time steps. Its figures are defined below.
 
 | figure | deck | definition |
 |---|---|---|
@@ -299,10 +300,14 @@ worst over the cell's arc states, and each use of bound is the worst over the fi
 | nand3_1 | hot125 | 8 | 44 | 11.7 | 109.0 | 21.8 | 4.0 |
 | nand3_1 | hot150 | 14 | 40 | 11.3 | 154.9 | 31.0 | not compared |
 
-nand3_1 differs most because its held side pins are DC sources in the deck, while characterisation
-holds them with pulse sources whose breakpoints change the time steps. With pulse sources in the
-deck, its worst slew at typ25 (C falling) agreed with the record in every printed digit
-(147.7092 ps). nand3_1 at hot150 was not compared in this run, because its hot150
+These differences were measured with the side pins held by DC sources in the deck (commit
+d9d25c5). nand3_1 differed most because characterisation holds its side pins with pulse sources
+whose corners change the time steps. With pulse sources in the deck, its worst slew at typ25 (C
+falling) agreed with the record in every printed digit (147.7092 ps). With DC sources, the release
+at commit 0d09c13 missed on sg13g2_mux2_1 at typ25, whose bump differed by 118.5% of its 2% or
+0.5 mV bound. The deck has held its side pins with pulse sources since, and the same point then
+used 0.058% of the bump bound and 0.008% of the delay bound (`python3 -m isowave.second --cell
+sg13g2_mux2_1` on that release's typ25 library and records). nand3_1 at hot150 was not compared in this run, because its hot150
 characterisation then stopped at an unsettled point (A rising at 2.507 ns into 300 fF). The
 settling rule of section 2 has taken that point since.
 
