@@ -242,7 +242,9 @@ def write_ecsm(arguments, kit, corners, names, results, output, reports, retried
             if not result.passed:
                 worst = result.worst
                 sys.stderr.write(f"left out: {result.cell.name} at {corner.name}, worst check error "
-                                 f"{worst['error_pct']:+.2f}% ({worst['error'] * 1e12:+.2f} ps)\n")
+                                 f"{report.describe_worst(worst)}\n")
+        if mine:
+            report.save_figure(folder / "corner.png", report.corner_histogram_figure(mine, corner.name))
         path = output / f"{library_name(corner)}.lib"
         if kept:
             header = kit.shipped(corner).header
@@ -311,7 +313,7 @@ def write_drive(results, build):
         described = drivemodel.describe(result)
         report.write_csv(reports / f"{name}.csv", report.format_rows(result.checks, name, corner),
                          report.CHECK_COLUMNS)
-        report.histogram(reports / f"{name}.png", result, "model - transistor (%)")
+        report.histogram(reports / f"{name}.png", result, "(model - transistor) / bound (%)")
         write_atomic(reports / f"{name}.json", json.dumps(described, indent=1) + "\n")
         rows = drivemodel.summary(result)
         summary += rows

@@ -47,14 +47,25 @@ def summary_rows(results):
             "added slews (ps)": " ".join(f"{value * 1e12:.1f}" for value in grid.added_slews) or "none",
             "added loads (fF)": " ".join(f"{value * 1e15:.2f}" for value in grid.added_loads) or "none",
             "checks": len(result.checks),
-            WORST_COLUMN: (f"{worst['error_pct']:+.2f}% ({worst['error'] * 1e12:+.2f} ps), "
-                            f"{worst['figure']} {worst['edge']}") if worst else "none",
+            WORST_COLUMN: describe_worst(worst),
             "use of bound": f"{100 * worst['ratio']:.0f}%" if worst else "none",
+            "worst delay / slew use of bound": " / ".join(_worst_use(result.checks, name) for name in ("delay", "slew")),
             "out-of-swing bump (mV)": " ".join(
                 f"{edge} {1e3 * value:.1f}" for tables in result.arcs for edge, value in tables.bump.items()),
             "verdict": "written" if result.passed else "left out",
         })
     return rows
+
+
+def describe_worst(worst):
+    if not worst:
+        return "none"
+    return f"{worst['error_pct']:+.2f}% ({worst['error'] * 1e12:+.2f} ps), {worst['figure']} {worst['edge']}"
+
+
+def _worst_use(checks, figure):
+    mine = [row["ratio"] for row in checks if row["figure"] == figure]
+    return f"{100 * max(mine):.0f}%" if mine else "none"
 
 
 def check_counts(checks):
@@ -107,31 +118,70 @@ def markdown(rows):
     return "\n".join(lines) + "\n"
 
 
-def histogram_figure(result, xlabel="table - ngspice (%)"):
-    """Check-point errors of one cell and corner, one panel per arc and edge."""
+def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def _signed_share(row):
+    return 100.0 * row["error"] / row["bound"]
+
+
+BOUND_LABEL = "(table - ngspice) / bound (%)"
+
+
+def histogram_figure(result, xlabel=BOUND_LABEL):
+    """Check-point errors of one cell and corner as signed shares of their bound, a column
+    per arc and edge, delay above slew, with the bound drawn at -100% and +100%."""
+    plt = _pyplot()
     groups = {}
     for row in result.checks:
-        groups.setdefault(f"{row['arc']} {row['edge']}", []).append(row["error_pct"])
-    figure, axes = plt.subplots(1, len(groups), figsize=(5 * len(groups), 4), squeeze=False)
-    for axis, (label, values) in zip(axes[0], sorted(groups.items())):
-        axis.hist(values, bins=30)
-        axis.set_title(f"{result.cell.name} {result.corner.name}\n{label}", fontsize=9)
-        axis.set_xlabel(xlabel)
-        axis.set_ylabel("check points")
+        groups.setdefault(f"{row['arc']} {row['edge']}", {}).setdefault(row["figure"], []).append(_signed_share(row))
+    figures = ("delay", "slew")
+    figure, axes = plt.subplots(len(figures), len(groups), figsize=(5 * len(groups), 3.5 * len(figures)),
+                                squeeze=False)
+    for column, (label, found) in enumerate(sorted(groups.items())):
+        for line, name in enumerate(figures):
+            axis = axes[line][column]
+            axis.hist(found.get(name, []), bins=30)
+            for side in (-100, 100):
+                axis.axvline(side, color="red", linestyle="--", linewidth=1)
+            axis.set_title(f"{result.cell.name} {result.corner.name}\n{label} {name}", fontsize=9)
+            axis.set_xlabel(xlabel)
+            axis.set_ylabel("check points")
     figure.tight_layout()
     return figure
 
 
-def histogram(path, result, xlabel="table - ngspice (%)"):
-    import matplotlib.pyplot as plt
+def corner_histogram_figure(results, corner, xlabel=BOUND_LABEL):
+    """Delay and slew check-point errors of every cell at one corner, bound drawn."""
+    plt = _pyplot()
+    figures = ("delay", "slew")
+    figure, axes = plt.subplots(1, len(figures), figsize=(6 * len(figures), 4), squeeze=False)
+    for axis, name in zip(axes[0], figures):
+        for result in results:
+            values = [_signed_share(row) for row in result.checks if row["figure"] == name]
+            axis.hist(values, bins=30, alpha=0.6, label=result.cell.name)
+        for side in (-100, 100):
+            axis.axvline(side, color="red", linestyle="--", linewidth=1)
+        axis.set_title(f"{corner}: {name} at every check point", fontsize=9)
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel("check points")
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    return figure
 
-    figure = histogram_figure(result, xlabel)
+
+def save_figure(path, figure):
+    plt = _pyplot()
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.part")
     figure.savefig(temporary, dpi=100, format="png")
     plt.close(figure)
     os.replace(temporary, path)
+
+
+def histogram(path, result, xlabel=BOUND_LABEL):
+    save_figure(path, histogram_figure(result, xlabel))

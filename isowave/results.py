@@ -11,6 +11,7 @@ from datetime import date
 from pathlib import Path
 
 from .kit import LIMITS_FILE, InputError, read_limits
+from .report import describe_worst
 
 
 def _git(*words):
@@ -263,7 +264,7 @@ def render(summary, reports, models, ci_seconds, ci_command, note="", drive=(), 
             record["cell"], corner, len(record["slews"]), len(record["loads"]),
             " ".join(f"{value * 1e12:.1f}" for value in record["added_slews"]) or "none",
             " ".join(f"{value * 1e15:.2f}" for value in record["added_loads"]) or "none",
-            f"{worst['error_pct']:+.2f}% ({worst['error'] * 1e12:+.2f} ps), {worst['figure']} {worst['edge']}",
+            describe_worst(worst),
             f"{100 * worst['ratio']:.0f}%",
             f"{median:.1f}%" if median is not None else "no kit table"))
     lines += check_lines(summary)

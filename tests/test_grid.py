@@ -284,7 +284,7 @@ def result(grid_used, passed=True):
         cell=SimpleNamespace(name="sg13g2_inv_2"),
         corner=SimpleNamespace(name="typ25", extrapolated=False),
         grid=grid_used,
-        checks=[{}] * 23,
+        checks=[dict(worst)] * 23,
         worst=worst,
         arcs=[SimpleNamespace(bump={"rise": 0.012, "fall": 0.004})],
         passed=passed,

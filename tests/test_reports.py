@@ -124,15 +124,25 @@ def png_size(path):
 
 
 def test_histogram_has_labelled_axes_and_size(tmp_path):
-    rows = [{"arc": "A->Y", "edge": edge, "error_pct": value} for edge in ("rise", "fall") for value in (-1.0, 0.5, 2.0)]
+    rows = [{"arc": "A->Y", "edge": edge, "figure": figure, "error": value * 1e-12, "bound": 2e-12}
+            for edge in ("rise", "fall") for figure in ("delay", "slew") for value in (-1.0, 0.5, 2.0)]
     result = SimpleNamespace(cell=SimpleNamespace(name="sg13g2_inv_2"), corner=SimpleNamespace(name="hot125"),
                              checks=rows)
     figure = report.histogram_figure(result)
+    assert len(figure.axes) == 4
     for axis in figure.axes:
         assert axis.get_xlabel() and axis.get_ylabel()
+        # the bound at -100% and +100% of it
+        assert sorted(line.get_xdata()[0] for line in axis.get_lines()) == [-100, 100]
     report.histogram(tmp_path / "h.png", result)
     width, height = png_size(tmp_path / "h.png")
     assert width >= 800 and height >= 400
+
+    corner = report.corner_histogram_figure([result, result], "hot125")
+    assert [axis.get_title().split(": ")[1] for axis in corner.axes] == ["delay at every check point",
+                                                                         "slew at every check point"]
+    report.save_figure(tmp_path / "corner.png", corner)
+    assert png_size(tmp_path / "corner.png")[0] >= 800
 
 
 # ------------------------------------------------------------------------------
