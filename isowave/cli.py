@@ -315,6 +315,9 @@ def write_drive(results, build):
                          report.CHECK_COLUMNS)
         report.histogram(reports / f"{name}.png", result, "(model - transistor) / bound (%)")
         write_atomic(reports / f"{name}.json", json.dumps(described, indent=1) + "\n")
+        for hit in result.fit.get("bound_hits", []) if result.fit else []:
+            sys.stderr.write(f"fit on a limit: {name} at {corner}: {hit['name']} {hit['value']:.4g} "
+                             f"at its {hit['side']} limit {hit['limit']:.4g}\n")
         rows = drivemodel.summary(result)
         summary += rows
         if result.passed:

@@ -2,6 +2,7 @@
 # test_drive.py  Drive macromodel: DC fit, subcircuit and gates
 # ------------------------------------------------------------------------------
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -552,3 +553,43 @@ def test_committed_sample_buffers_a_ramp(setup, tmp_path):
         "cload x 0 50f", ".control", "tran 0.5p 1n", "wrdata out.dat v(x)", ".endc"])
     time, output = np.loadtxt(tmp_path / "out.dat", unpack=True)
     assert output[0] < 0.05 and output[-1] > 1.03
+
+
+# ------------------------------------------------------------------------------
+# Fitted values on a limit of their fit
+# ------------------------------------------------------------------------------
+
+def lag_parameters(lag_value, scale_value):
+    import lmfit
+    parameters = lmfit.Parameters()
+    parameters.add("lag_rise", value=lag_value, min=math.log10(1e-15), max=math.log10(300e-12))
+    parameters.add("scale", value=scale_value, min=0.5, max=1.5)
+    return parameters
+
+
+def test_lag_on_its_lower_limit_is_reported():
+    from isowave.drive.switch import bound_hits
+    hits = bound_hits(lag_parameters(math.log10(1e-15), 1.0))
+    assert [(hit["name"], hit["side"]) for hit in hits] == [("lag_rise", "lower")]
+    assert hits[0]["value"] == pytest.approx(1e-15, rel=1e-9)
+    assert hits[0]["limit"] == pytest.approx(1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale, side", [(1.5, "upper"), (0.5, "lower")])
+def test_scale_on_either_limit_is_reported(scale, side):
+    from isowave.drive.switch import bound_hits
+    hits = bound_hits(lag_parameters(math.log10(2e-12), scale))
+    assert [(hit["name"], hit["side"]) for hit in hits] == [("scale", side)]
+
+
+@pytest.mark.parametrize("offset, reported", [(0.999e-3, True), (1.001e-3, False)])
+def test_limit_tolerance_edges(offset, reported):
+    # The scale spans 1.0, so the tolerance is 1e-3 of it
+    from isowave.drive.switch import bound_hits
+    hits = bound_hits(lag_parameters(math.log10(2e-12), 1.5 - offset))
+    assert bool(hits) is reported
+
+
+def test_values_inside_report_nothing():
+    from isowave.drive.switch import bound_hits
+    assert bound_hits(lag_parameters(math.log10(2e-12), 1.0)) == []

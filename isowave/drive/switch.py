@@ -81,4 +81,24 @@ def fit_transition(engine, kit, corner, cell, model, states, drive, reference_be
     apply(result.params.valuesdict())
     shares = np.abs(residual(result.params))
     return {"evaluations": calls[0], "fit_points": len(jobs), "worst_share": float(shares.max()),
-            "rms_share": float(np.sqrt(np.mean(shares ** 2)))}
+            "rms_share": float(np.sqrt(np.mean(shares ** 2))), "bound_hits": bound_hits(result.params)}
+
+
+# A fitted value this close to a limit, in the fit's own scale (decades for the lags),
+# sits on it: the fit wanted a value beyond, and the other parameters took up the rest
+BOUND_TOLERANCE = 1e-3
+
+
+def bound_hits(parameters):
+    """Fitted values on a limit of their fit, each with the limit it touches."""
+    hits = []
+    for name, parameter in parameters.items():
+        for side, limit in (("lower", parameter.min), ("upper", parameter.max)):
+            if limit is None or not math.isfinite(limit):
+                continue
+            span = parameter.max - parameter.min
+            if abs(parameter.value - limit) <= BOUND_TOLERANCE * span:
+                value = 10 ** parameter.value if name.startswith("lag_") else parameter.value
+                shown = 10 ** limit if name.startswith("lag_") else limit
+                hits.append({"name": name, "side": side, "value": value, "limit": shown})
+    return hits
