@@ -21,10 +21,10 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# CI's fixed sample: every cell of cells.txt at hot125, and the cells of
+# CI's fixed sample: the cells of signoff/hot.cells at hot125, and the cells of
 # signoff/corners.cells at the other three corners
 lib: setup
-	$(BIN)/isowave ecsm cells.txt -o build/lib --jobs $(JOBS) --limits signoff/hot.limits.toml
+	$(BIN)/isowave ecsm signoff/hot.cells -o build/lib --jobs $(JOBS) --limits signoff/hot.limits.toml
 	$(BIN)/isowave ecsm signoff/corners.cells -o build/lib --jobs $(JOBS) --limits signoff/corners.limits.toml
 
 # Drive macromodels, after lib so the transistor runs are cached: inv_2 at every

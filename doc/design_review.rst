@@ -472,9 +472,12 @@ the order in which cells leave CI's sample.
      - Dropping cells from the end of a fixed order removed the cheapest cell first.
      - serious
      - Cells leave CI's sample by measured cost, after the work inside cells is cut.
-     - the budget table of doc/results.md; no cell has left the sample
+     - the budget table of doc/results.md: CI at e1d6887 took 46.0 min with all six cells at
+       hot125, over the 45 planned, and sg13g2_mux2_1, the most costly (2060 s of ngspice
+       scripts against a21oi_1's 2049 s and inv_2's 768 s, from the start and end times of that
+       run's folders), left the hot125 sample (signoff/hot.cells); the release builds it
    * - R29
      - The order had no floor, so xnor2_1 and its fault could leave CI.
      - serious
      - inv_2, buf_8, nand3_1, a21oi_1 and xnor2_1 never leave the sample.
-     - the budget table of doc/results.md; signoff/hot.toml holds every built cell
+     - the budget table of doc/results.md; tests/test_configurations.py::test_hot_sample_keeps_its_floor

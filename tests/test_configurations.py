@@ -30,7 +30,7 @@ def included(name):
     return merged
 
 
-@pytest.mark.parametrize("name, cells", [("hot", "cells.txt"), ("isowave", "cells.txt"),
+@pytest.mark.parametrize("name, cells", [("hot", "signoff/hot.cells"), ("isowave", "cells.txt"),
                                          ("corners", "signoff/corners.cells")])
 def test_library_cells_follow_the_cell_list(name, cells):
     assert configuration(name)["library"]["cells"] == read_cell_list(REPOSITORY / cells)
@@ -73,3 +73,11 @@ def test_release_holds_both_samples():
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(InputError):
         read_limits(tmp_path / "nokit.limits.toml")
+
+
+def test_hot_sample_keeps_its_floor():
+    # Section 14: these never leave CI's hot125 sample
+    sample = read_cell_list(REPOSITORY / "signoff" / "hot.cells")
+    for cell in ("sg13g2_inv_2", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a21oi_1", "sg13g2_xnor2_1"):
+        assert cell in sample
+    assert set(sample) <= set(read_cell_list(REPOSITORY / "cells.txt"))

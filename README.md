@@ -8,7 +8,8 @@ structure.
 ## 1. Use
 
 Two commands do all the set-up. The first installs the Python packages into `.venv` and
-characterises CI's fixed sample, every cell of `cells.txt` at hot125 and the cells of
+characterises CI's fixed sample, the cells of `signoff/hot.cells` at hot125 (every cell of
+`cells.txt` but sg13g2_mux2_1) and the cells of
 `signoff/corners.cells` at cold_m40, typ25 and hot150:
 
     make
@@ -112,7 +113,7 @@ They are listed below.
 
 | configuration | cells | corners | run by |
 |---|---|---|---|
-| signoff/hot.toml | every cell of cells.txt | hot125 | CI, `make signoff` |
+| signoff/hot.toml | the cells of signoff/hot.cells: every cell of cells.txt but sg13g2_mux2_1 | hot125 | CI, `make signoff` |
 | signoff/corners.toml | the cells of signoff/corners.cells | cold_m40, typ25, hot150 | CI, `make signoff` |
 | signoff/isowave.toml | every cell of cells.txt | all four | `make release` |
 
