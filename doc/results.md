@@ -3,7 +3,7 @@
 
 ## 1. Library figures
 
-The figures below were made on 2026-12-20 at commit fb3df5a by `isowave ecsm`, run by
+The figures below were made on 2026-12-20 at commit cccacb0 by `isowave ecsm`, run by
 `make lib` in CI or by `make release`, whichever built the folder named on the command line,
 and by `signoff run signoff/isowave.toml`, `signoff run signoff/hot.toml`, `signoff run signoff/corners.toml`.
 The worst check-point error is the largest error of a delay or slew table against
@@ -18,21 +18,25 @@ the kit's table for that cell, read from the sign-off's reference rows.
 | sg13g2_nand3_1 | cold_m40 | 10x10 | 42.4 57.6 1885.2 | 2.92 4.84 12.20 | -3.83% (-5.08 ps), delay rise | 77% | 3.7% |
 | sg13g2_a21oi_1 | cold_m40 | 9x9 | 42.4 57.6 | 4.84 12.20 | -4.52% (-4.81 ps), delay fall | 90% | 3.8% |
 | sg13g2_mux2_1 | cold_m40 | 7x9 | none | 4.84 12.20 | -2.51% (-2.40 ps), delay rise | 50% | 1.9% |
+| sg13g2_xnor2_1 | cold_m40 | 8x9 | 42.4 | 4.84 12.20 | +4.81% (+13.01 ps), delay rise | 96% | 2.0% |
 | sg13g2_inv_2 | typ25 | 9x11 | 42.4 57.6 | 3.92 6.84 15.37 23.90 | -3.36% (-3.14 ps), delay rise | 67% | 6.5% |
 | sg13g2_buf_8 | typ25 | 7x9 | none | 13.68 94.10 | -3.28% (-2.97 ps), slew rise | 66% | 6.1% |
 | sg13g2_nand3_1 | typ25 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.99% (-6.74 ps), delay rise | 80% | 2.7% |
 | sg13g2_a21oi_1 | typ25 | 9x9 | 42.4 57.6 | 4.84 12.20 | -4.01% (-7.19 ps), delay fall | 80% | 3.4% |
 | sg13g2_mux2_1 | typ25 | 7x9 | none | 4.84 12.20 | -3.20% (-2.14 ps), slew rise | 64% | 1.6% |
+| sg13g2_xnor2_1 | typ25 | 9x10 | 42.4 57.6 | 4.84 7.68 12.20 | +5.19% (+1.67 ps), slew fall | 84% | 1.6% |
 | sg13g2_inv_2 | hot125 | 9x11 | 42.4 57.6 | 3.92 6.84 15.37 23.90 | -3.29% (-9.87 ps), delay rise | 66% | 5.9% |
 | sg13g2_buf_8 | hot125 | 7x9 | none | 13.68 94.10 | +3.34% (+1.68 ps), slew rise | 67% | 5.9% |
 | sg13g2_nand3_1 | hot125 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.52% (-9.81 ps), delay rise | 70% | 1.9% |
 | sg13g2_a21oi_1 | hot125 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.77% (-10.34 ps), delay fall | 75% | 2.2% |
 | sg13g2_mux2_1 | hot125 | 7x8 | none | 4.84 | +4.40% (+4.62 ps), slew rise | 88% | 1.3% |
+| sg13g2_xnor2_1 | hot125 | 8x10 | 251.7 | 4.84 8.52 12.20 | +3.37% (+1.74 ps), slew fall | 67% | 1.4% |
 | sg13g2_inv_2 | hot150 | 9x11 | 42.4 57.6 | 3.92 6.84 15.37 23.90 | -3.29% (-9.07 ps), delay rise | 66% | no kit table |
 | sg13g2_buf_8 | hot150 | 7x9 | none | 13.68 94.10 | -3.19% (-14.76 ps), delay rise | 64% | no kit table |
 | sg13g2_nand3_1 | hot150 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.66% (-9.19 ps), delay rise | 73% | no kit table |
 | sg13g2_a21oi_1 | hot150 | 9x9 | 42.4 57.6 | 4.84 12.20 | -3.75% (-9.62 ps), delay fall | 75% | no kit table |
 | sg13g2_mux2_1 | hot150 | 7x8 | none | 4.84 | +4.00% (+4.27 ps), slew rise | 80% | no kit table |
+| sg13g2_xnor2_1 | hot150 | 8x10 | 251.7 | 4.84 8.52 12.20 | +4.12% (+2.20 ps), slew fall | 82% | no kit table |
 
 The check points of each final grid are counted by kind below (slew kind / load kind). A mean
 is the arithmetic middle of an interval and mid its geometric midpoint, kept for intervals
@@ -46,21 +50,25 @@ round, and their count per side state.
 | sg13g2_nand3_1 | cold_m40 | 90 | 10 | 90 | 20 | 81 | 291 | 2400 | 400 |
 | sg13g2_a21oi_1 | cold_m40 | 72 | 9 | 72 | 18 | 64 | 235 | 3160 | 316 |
 | sg13g2_mux2_1 | cold_m40 | 54 | 9 | 56 | 14 | 48 | 181 | 2956 | 185 |
+| sg13g2_xnor2_1 | cold_m40 | 63 | 18 | 64 | 16 | 56 | 217 | 2416 | 302 |
 | sg13g2_inv_2 | typ25 | 88 | 11 | 90 | 18 | 80 | 287 | 808 | 404 |
 | sg13g2_buf_8 | typ25 | 54 | 9 | 56 | 14 | 48 | 181 | 488 | 244 |
 | sg13g2_nand3_1 | typ25 | 72 | 9 | 72 | 18 | 64 | 235 | 1896 | 316 |
 | sg13g2_a21oi_1 | typ25 | 72 | 9 | 72 | 18 | 64 | 235 | 3160 | 316 |
 | sg13g2_mux2_1 | typ25 | 54 | 9 | 56 | 14 | 48 | 181 | 2956 | 185 |
+| sg13g2_xnor2_1 | typ25 | 80 | 10 | 81 | 9 | 72 | 252 | 2872 | 359 |
 | sg13g2_inv_2 | hot125 | 88 | 11 | 90 | 18 | 80 | 287 | 808 | 404 |
 | sg13g2_buf_8 | hot125 | 54 | 9 | 56 | 14 | 48 | 181 | 488 | 244 |
 | sg13g2_nand3_1 | hot125 | 72 | 9 | 72 | 18 | 64 | 235 | 1896 | 316 |
 | sg13g2_a21oi_1 | hot125 | 72 | 9 | 72 | 18 | 64 | 235 | 3160 | 316 |
 | sg13g2_mux2_1 | hot125 | 48 | 8 | 49 | 14 | 42 | 161 | 2788 | 174 |
+| sg13g2_xnor2_1 | hot125 | 70 | 10 | 72 | 8 | 63 | 223 | 2488 | 311 |
 | sg13g2_inv_2 | hot150 | 88 | 11 | 90 | 18 | 80 | 287 | 808 | 404 |
 | sg13g2_buf_8 | hot150 | 54 | 9 | 56 | 14 | 48 | 181 | 488 | 244 |
 | sg13g2_nand3_1 | hot150 | 72 | 9 | 72 | 18 | 64 | 235 | 1896 | 316 |
 | sg13g2_a21oi_1 | hot150 | 72 | 9 | 72 | 18 | 64 | 235 | 3160 | 316 |
 | sg13g2_mux2_1 | hot150 | 48 | 8 | 49 | 14 | 42 | 161 | 2788 | 174 |
+| sg13g2_xnor2_1 | hot150 | 70 | 10 | 72 | 8 | 63 | 223 | 2488 | 311 |
 
 The input pin capacitance is the charge drawn from the ramping source during the input
 ramp, over the swing. The median over the written grid is given with its range, rise and
@@ -79,6 +87,8 @@ fall apart, in fF.
 | sg13g2_mux2_1 | cold_m40 | A0 | 3.70 (2.58 to 3.72) | 3.69 (2.47 to 3.72) |
 | sg13g2_mux2_1 | cold_m40 | A1 | 3.70 (2.58 to 3.72) | 3.69 (2.47 to 3.72) |
 | sg13g2_mux2_1 | cold_m40 | S | 5.77 (5.11 to 6.48) | 5.76 (5.05 to 6.48) |
+| sg13g2_xnor2_1 | cold_m40 | A | 6.07 (5.49 to 6.19) | 6.06 (5.35 to 6.15) |
+| sg13g2_xnor2_1 | cold_m40 | B | 5.20 (4.52 to 5.78) | 5.13 (4.48 to 6.22) |
 | sg13g2_inv_2 | typ25 | A | 5.94 (4.86 to 6.72) | 5.69 (4.75 to 6.72) |
 | sg13g2_buf_8 | typ25 | A | 9.67 (7.32 to 9.69) | 9.66 (7.09 to 9.69) |
 | sg13g2_nand3_1 | typ25 | A | 2.69 (2.50 to 3.75) | 2.97 (2.62 to 3.75) |
@@ -90,6 +100,8 @@ fall apart, in fF.
 | sg13g2_mux2_1 | typ25 | A0 | 3.51 (2.37 to 3.52) | 3.43 (2.27 to 3.52) |
 | sg13g2_mux2_1 | typ25 | A1 | 3.51 (2.37 to 3.52) | 3.43 (2.27 to 3.52) |
 | sg13g2_mux2_1 | typ25 | S | 5.43 (4.65 to 6.12) | 5.43 (4.55 to 6.12) |
+| sg13g2_xnor2_1 | typ25 | A | 5.53 (5.06 to 5.82) | 5.50 (4.89 to 5.78) |
+| sg13g2_xnor2_1 | typ25 | B | 4.93 (4.21 to 5.49) | 4.81 (4.23 to 5.86) |
 | sg13g2_inv_2 | hot125 | A | 5.18 (4.55 to 6.33) | 5.02 (4.46 to 6.33) |
 | sg13g2_buf_8 | hot125 | A | 9.09 (6.63 to 9.11) | 9.03 (6.46 to 9.11) |
 | sg13g2_nand3_1 | hot125 | A | 2.46 (2.31 to 3.55) | 2.69 (2.45 to 3.56) |
@@ -101,6 +113,8 @@ fall apart, in fF.
 | sg13g2_mux2_1 | hot125 | A0 | 3.27 (2.17 to 3.34) | 3.03 (2.10 to 3.34) |
 | sg13g2_mux2_1 | hot125 | A1 | 3.27 (2.17 to 3.34) | 3.02 (2.10 to 3.34) |
 | sg13g2_mux2_1 | hot125 | S | 5.13 (4.22 to 5.79) | 5.12 (4.16 to 5.78) |
+| sg13g2_xnor2_1 | hot125 | A | 5.25 (4.63 to 5.47) | 5.23 (4.51 to 5.45) |
+| sg13g2_xnor2_1 | hot125 | B | 4.69 (3.93 to 5.22) | 4.49 (3.97 to 5.53) |
 | sg13g2_inv_2 | hot150 | A | 5.20 (4.56 to 6.34) | 5.05 (4.47 to 6.34) |
 | sg13g2_buf_8 | hot150 | A | 9.10 (6.65 to 9.12) | 9.06 (6.49 to 9.12) |
 | sg13g2_nand3_1 | hot150 | A | 2.47 (2.31 to 3.56) | 2.70 (2.46 to 3.56) |
@@ -112,6 +126,8 @@ fall apart, in fF.
 | sg13g2_mux2_1 | hot150 | A0 | 3.27 (2.17 to 3.35) | 3.05 (2.11 to 3.34) |
 | sg13g2_mux2_1 | hot150 | A1 | 3.27 (2.17 to 3.35) | 3.05 (2.11 to 3.34) |
 | sg13g2_mux2_1 | hot150 | S | 5.14 (4.23 to 5.80) | 5.13 (4.18 to 5.78) |
+| sg13g2_xnor2_1 | hot150 | A | 5.26 (4.65 to 5.49) | 5.26 (4.52 to 5.46) |
+| sg13g2_xnor2_1 | hot150 | B | 4.69 (3.93 to 5.22) | 4.50 (3.98 to 5.54) |
 
 ## 2. Drive macromodels
 
@@ -156,9 +172,9 @@ The verdict of signoff/isowave.toml was PASS.
 
 | row | result |
 |---|---|
-| kit_median_error_cold_m40_plain_pct | 3.048 |
-| kit_median_error_hot125_plain_pct | 1.942 |
-| kit_median_error_typ25_plain_pct | 2.633 |
+| kit_median_error_cold_m40_plain_pct | 2.684 |
+| kit_median_error_hot125_plain_pct | 1.783 |
+| kit_median_error_typ25_plain_pct | 2.149 |
 | spec: inv_2_check_points | pass: 77.918 % (at most 100) at cold_m40; 4 values from 65.789 to 77.918 |
 | spec: inv_2_checked | pass: 1148 (at least 1) at cold_m40; 4 values from 1148 to 1148 |
 | spec: inv_2_second_delay | pass: 0.009 % (at most 100) at hot150; 4 values from 0.001 to 0.009 |
@@ -208,6 +224,15 @@ The verdict of signoff/isowave.toml was PASS.
 | spec: mux2_1_second_passive_bump | pass: 0.1 % (at most 100) at cold_m40; 4 values from 0.012 to 0.1 |
 | spec: mux2_1_second_passive_table | pass: 26.883 % (at most 100) at cold_m40; 4 values from 10.55 to 26.883 |
 | spec: mux2_1_second_passive_states | pass: 4 (at least 4) at cold_m40; 4 values from 4 to 4 |
+| spec: xnor2_1_check_points | pass: 96.279 % (at most 100) at cold_m40; 4 values from 67.351 to 96.279 |
+| spec: xnor2_1_checked | pass: 5208 (at least 1) at cold_m40; 4 values from 5208 to 6048 |
+| spec: xnor2_1_second_delay | pass: 0.01 % (at most 100) at cold_m40; 4 values from 0.004 to 0.01 |
+| spec: xnor2_1_second_slew | pass: 0.015 % (at most 100) at cold_m40; 4 values from 0.006 to 0.015 |
+| spec: xnor2_1_second_energy | pass: 30.856 % (at most 100) at typ25; 4 values from 7.143 to 30.856 |
+| spec: xnor2_1_second_bump | pass: 0.098 % (at most 100) at cold_m40; 4 values from 0.06 to 0.098 |
+| spec: xnor2_1_second_table | pass: 34.441 % (at most 100) at cold_m40; 4 values from 6.567 to 34.441 |
+| spec: xnor2_1_second_energy_table | pass: 47.34 % (at most 100) at cold_m40; 4 values from 2.949 to 47.34 |
+| spec: xnor2_1_second_states | pass: 8 (at least 8) at cold_m40; 4 values from 8 to 8 |
 | spec: inv_2_drive_check_points | pass: 37.538 % (at most 100) at hot150; 4 values from 29.464 to 37.538 |
 | spec: inv_2_drive_checked | pass: 268 (at least 1) at cold_m40; 4 values from 268 to 268 |
 | spec: inv_2_drive_dc_fit | pass: 0.5102 % (at most 1) at hot150; 4 values from 0.501 to 0.5102 |
@@ -242,6 +267,8 @@ The verdict of signoff/isowave.toml was PASS.
 | spec: a21oi_1_step_compared | pass: 180 (at least 1) at cold_m40; 4 values from 180 to 180 |
 | spec: mux2_1_step_rule | pass: 3.662 % (at most 10) at hot125; 4 values from 3.289 to 3.662 |
 | spec: mux2_1_step_compared | pass: 216 (at least 1) at cold_m40; 4 values from 216 to 216 |
+| spec: xnor2_1_step_rule | pass: 4.692 % (at most 10) at hot125; 4 values from 3.106 to 4.692 |
+| spec: xnor2_1_step_compared | pass: 144 (at least 1) at cold_m40; 4 values from 144 to 144 |
 | faults: measure_reference_shift | pass: caught by spec:nand3_1_second_delay: 2513.654 % (at most 100) at cold_m40; 4 values from 1817.7 to 2513.7, 4 outside |
 | faults: pi_capacitor_swap | pass: caught by spec:net_fanout_pi_opensta: 118.726 % (at most 2) at cold_m40; 4 values from 118.73 to 118.73, 4 outside |
 | faults: buf8_cout_x1000 | pass: caught by spec:buf_8_drive_check_points: 64542.66 % (at most 100) at hot125; 4 values from 51.162 to 64543, 1 outside |
@@ -250,7 +277,7 @@ The verdict of signoff/hot.toml was PASS.
 
 | row | result |
 |---|---|
-| kit_median_error_hot125_plain_pct | 1.942 |
+| kit_median_error_hot125_plain_pct | 2.091 |
 | spec: inv_2_check_points | pass: 65.815 % (at most 100) at hot125 |
 | spec: inv_2_checked | pass: 1148 (at least 1) at hot125 |
 | spec: inv_2_second_delay | pass: 0.001 % (at most 100) at hot125 |
@@ -287,19 +314,15 @@ The verdict of signoff/hot.toml was PASS.
 | spec: a21oi_1_second_table | pass: 9.422 % (at most 100) at hot125 |
 | spec: a21oi_1_second_energy_table | pass: 4.25 % (at most 100) at hot125 |
 | spec: a21oi_1_second_states | pass: 10 (at least 10) at hot125 |
-| spec: mux2_1_check_points | pass: 88.017 % (at most 100) at hot125 |
-| spec: mux2_1_checked | pass: 3220 (at least 1) at hot125 |
-| spec: mux2_1_second_delay | pass: 0.004 % (at most 100) at hot125 |
-| spec: mux2_1_second_slew | pass: 0.007 % (at most 100) at hot125 |
-| spec: mux2_1_second_energy | pass: 30.776 % (at most 100) at hot125 |
-| spec: mux2_1_second_bump | pass: 0.084 % (at most 100) at hot125 |
-| spec: mux2_1_second_table | pass: 9.322 % (at most 100) at hot125 |
-| spec: mux2_1_second_energy_table | pass: 20.957 % (at most 100) at hot125 |
-| spec: mux2_1_second_states | pass: 12 (at least 12) at hot125 |
-| spec: mux2_1_second_passive_energy | pass: 0.319 % (at most 100) at hot125 |
-| spec: mux2_1_second_passive_bump | pass: 0.094 % (at most 100) at hot125 |
-| spec: mux2_1_second_passive_table | pass: 10.55 % (at most 100) at hot125 |
-| spec: mux2_1_second_passive_states | pass: 4 (at least 4) at hot125 |
+| spec: xnor2_1_check_points | pass: 67.351 % (at most 100) at hot125 |
+| spec: xnor2_1_checked | pass: 5352 (at least 1) at hot125 |
+| spec: xnor2_1_second_delay | pass: 0.004 % (at most 100) at hot125 |
+| spec: xnor2_1_second_slew | pass: 0.006 % (at most 100) at hot125 |
+| spec: xnor2_1_second_energy | pass: 12.779 % (at most 100) at hot125 |
+| spec: xnor2_1_second_bump | pass: 0.086 % (at most 100) at hot125 |
+| spec: xnor2_1_second_table | pass: 6.873 % (at most 100) at hot125 |
+| spec: xnor2_1_second_energy_table | pass: 3.096 % (at most 100) at hot125 |
+| spec: xnor2_1_second_states | pass: 8 (at least 8) at hot125 |
 | spec: inv_2_drive_check_points | pass: 36.786 % (at most 100) at hot125 |
 | spec: inv_2_drive_checked | pass: 268 (at least 1) at hot125 |
 | spec: inv_2_drive_dc_fit | pass: 0.5085 % (at most 1) at hot125 |
@@ -371,11 +394,12 @@ The largest shift of each cell over the four corners of the release is listed be
 | nand3_1_step_rule | pass: 3.993 % (at most 10) at typ25; 4 values from 2.811 to 3.993 |
 | a21oi_1_step_rule | pass: 4.062 % (at most 10) at hot125; 4 values from 3.256 to 4.062 |
 | mux2_1_step_rule | pass: 3.662 % (at most 10) at hot125; 4 values from 3.289 to 3.662 |
+| xnor2_1_step_rule | pass: 4.692 % (at most 10) at hot125; 4 values from 3.106 to 4.692 |
 
 ## 6. CI time
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 34.9 minutes of wall time.
-CI ran at commit fb3df5a alone on cores 0 and 1. The release was built by make release at commit 0d09c13 under taskset -c 2-7 in 2727 s, where signoff/isowave.toml failed one row (mux2_1_second_bump at typ25, 118.5% of its bound, with the second simulation's side pins held by DC sources); after the fix of fb3df5a its sign-off alone was run again on the same build and ended SIGNOFF PASS in 1187 s.
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 37.2 minutes of wall time.
+CI ran at commit cccacb0 on cores 0 and 1, its first 15 minutes beside the end of the release. CI's hot125 sample is signoff/hot.cells: sg13g2_mux2_1 left it after CI at e1d6887, with every cell at hot125, took 46.0 minutes (ecsm 25.0, drive 8.9), over the 45 planned; it was the most costly cell of that run, 2060 s of ngspice scripts against a21oi_1's 2049 s. The release was built by make release at commit e1d6887 under taskset -c 2-7, beside CI, and ended SIGNOFF PASS; commit cccacb0 changes no model and drops the release's [[rebuilt]] row, whose committed file is now CI's library.
 
 ## 7. CI budget
 
@@ -386,17 +410,17 @@ and the planted faults.
 
 | stage | minutes | budget |
 |---|---|---|
-| install and tests | 5.0 | 3 |
-| ecsm, CI sample | 17.4 | 20 |
-| drive, CI sample | 7.4 | 6 |
+| install and tests | 5.2 | 3 |
+| ecsm, CI sample | 20.8 | 20 |
+| drive, CI sample | 6.3 | 6 |
 | net | 0.1 | 5 |
-| sign-off of hot | 3.3 |  |
-| sign-off of corners | 1.5 |  |
+| sign-off of hot | 3.0 |  |
+| sign-off of corners | 1.6 |  |
 | open items and tool reads | 0.1 |  |
-| sign-off of both configurations | 4.8 | 11 |
-| total | 34.9 | 45 |
+| sign-off of both configurations | 4.7 | 11 |
+| total | 37.2 | 45 |
 
 ## 8. Release
 
-`make release JOBS=6` took 45.5 minutes of wall time with 6 ngspice
+`make release JOBS=6` took 62.8 minutes of wall time with 6 ngspice
 processes at once, and the sign-off of signoff/isowave.toml ended PASS.
