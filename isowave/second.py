@@ -153,9 +153,10 @@ def held_source(name, volts):
     return f"v{name} {name} 0 pulse({volts:g} {volts:g} 0 1p 1p 1 2)"
 
 
-def deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
-    """Plain deck of one arc state at one point, measured by ngspice's own meas lines."""
-    vdd, thresholds = bench.vdd, bench.thresholds
+def deck_sources(bench, state, slew):
+    """The ramp's start and end levels and the input sources of one state's deck: the
+    related pin ramps as in characterisation, the side pins are held."""
+    vdd = bench.vdd
     full = bench.full_ramp(slew, state.input_edge)
     start, end = (0.0, vdd) if state.input_edge == "rise" else (vdd, 0.0)
     levels = state.start_levels()
@@ -167,6 +168,13 @@ def deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
                            f"{_number(full)} {_number(full)} 1 2)")
         else:
             sources.append(held_source(name, vdd if levels[pin] else 0.0))
+    return start, end, sources
+
+
+def deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
+    """Plain deck of one arc state at one point, measured by ngspice's own meas lines."""
+    vdd, thresholds = bench.vdd, bench.thresholds
+    start, end, sources = deck_sources(bench, state, slew)
     edge = state.output_edge
     lower = thresholds[f"slew_lower_threshold_pct_{edge}"] * vdd
     upper = thresholds[f"slew_upper_threshold_pct_{edge}"] * vdd
@@ -186,17 +194,7 @@ def deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
 def passive_deck_text(bench, state, slew, load, t_stop, t_max, header, netlist):
     """Plain deck of an input edge that holds the output, measured by ngspice's meas lines."""
     vdd = bench.vdd
-    full = bench.full_ramp(slew, state.input_edge)
-    start, end = (0.0, vdd) if state.input_edge == "rise" else (vdd, 0.0)
-    levels = state.start_levels()
-    sources = []
-    for pin in bench.cell.inputs:
-        name = pin.lower()
-        if pin == state.related_pin:
-            sources.append(f"v{name} {name} 0 pulse({start:g} {end:g} {_number(RAMP_START)} "
-                           f"{_number(full)} {_number(full)} 1 2)")
-        else:
-            sources.append(held_source(name, vdd if levels[pin] else 0.0))
+    start, end, sources = deck_sources(bench, state, slew)
     return PASSIVE_DECK.format(
         cell=bench.cell.name, label=state.label(), corner=bench.corner.name, header=header, netlist=netlist,
         temp=f"{bench.corner.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
