@@ -556,6 +556,12 @@ comparisons of section 6.4 of doc/method.md.
        points over the workers. The benches keep one script a call, because their decks differ
        and each call needs the results of the one before.
      - doc/method.md section 6.5 (the scripts of a corner, counted on inv_2 at hot125)
+   * - D8
+     - A ``.param vdd`` or ``.param vss`` in a testbench stopped ngspice on every written model
+       (commit 313f2dc).
+     - serious
+     - The expressions read numbered copies of their nets, held by 0 V sources.
+     - tests/test_drive.py::test_model_runs_beside_parameters_named_after_its_nets
 
 8. Review of the net reader on a routed design
 ----------------------------------------------

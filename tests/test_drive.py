@@ -116,11 +116,14 @@ def run_deck(kit, folder, lines):
 
 
 def capacitor_lines(text, name):
-    """The four lines of one written charge source."""
+    """The four lines of one written charge source, and the copies of the nets it reads."""
     words = {f"{kind}_{name}" for kind in ("bq", "cq", "vq", "fq")}
     found = [entry for entry in text.splitlines() if entry.split()[:1] and entry.split()[0] in words]
     assert len(found) == 4
-    return found
+    reads = re.search(r"pwl\(v\((\d+),(\d+)\)", found[0]).groups()
+    copies = [entry for entry in text.splitlines() if entry.startswith("vread_") and entry.split()[1] in reads]
+    assert len(copies) == 2
+    return copies + found
 
 
 def written_charges(text):
@@ -588,8 +591,16 @@ def test_values_round_trip(cell):
     assert subckt.subcircuit(subckt.from_values(record)) == subckt.subcircuit(built)
 
 
+def by_name(text):
+    """The subcircuit with each numbered copy that an expression reads put back as its net."""
+    copies = dict(re.findall(r"^vread_\S+ (\d+) (\S+) 0$", text, flags=re.MULTILINE))
+    assert copies
+    return re.sub(r"v\(([^()]*)\)",
+                  lambda match: f"v({','.join(copies[part] for part in match.group(1).split(','))})", text)
+
+
 def test_buffer_stages_are_chained():
-    text = subckt.subcircuit(hand_model("sg13g2_buf_8"))
+    text = by_name(subckt.subcircuit(hand_model("sg13g2_buf_8")))
     assert "bup1 VDD stage1 i = 0" in text and "bdown1 stage1 VSS i = 0" in text
     assert "bup2 VDD X i = 0" in text and "bdown2 X VSS i = 0" in text
     assert "+ + (v(VDD,stage1) < " in text and "+ + (v(stage1,VSS) < " in text
@@ -890,3 +901,76 @@ def test_committed_sample_buffers_a_ramp(setup, tmp_path):
         "cload x 0 50f", ".control", "tran 0.5p 1n", "wrdata out.dat v(x)", ".endc"])
     time, output = np.loadtxt(tmp_path / "out.dat", unpack=True)
     assert output[0] < 0.05 and output[-1] > 1.03
+
+
+# ------------------------------------------------------------------------------
+# Parameters in the user's deck
+# ------------------------------------------------------------------------------
+
+SAMPLE = Path(__file__).resolve().parents[1] / "models" / "drive" / "sg13g2_buf_8_hot125.sp"
+
+
+def model_text(source):
+    if source == "sample":
+        return "sg13g2_buf_8", SAMPLE.read_text()
+    return source, subckt.subcircuit(hand_model(source))
+
+
+def net_names(text):
+    """Ports, element nets and every net that an expression reads, numbers left out."""
+    names = set()
+    for entry in text.splitlines():
+        words = entry.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            names.update(words[2:])
+        elif words[0][0].lower() in "bcfrv":
+            names.update(words[1:3])
+        for argument in re.findall(r"v\(([^()]*)\)", entry):
+            names.update(part.strip() for part in argument.split(","))
+    return sorted(name for name in names if not name.isdigit())
+
+
+def delay_beside(kit, folder, cell, text, parameters):
+    """Input rise to output crossing of the model in a deck with these .param lines, or the
+    ngspice output where the run fails."""
+    folder.mkdir()
+    lines = [f"* drive model beside {len(parameters)} parameters", text,
+             *[f".param {name}={value}" for name, value in parameters.items()],
+             f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"va a 0 pwl(0 0 100p 0 120p {VDD})",
+             f"xdut out a vdd vss {cell}", "cload out 0 10f",
+             ".control", "tran 1p 600p",
+             f"meas tran delay trig v(a) val={VDD / 2} rise=1 targ v(out) val={VDD / 2} cross=1",
+             "echo $&delay > delay.txt", ".endc", ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+                          capture_output=True, text=True, timeout=120)
+    if done.returncode != 0 or not (folder / "delay.txt").exists():
+        return done.stdout + done.stderr
+    return float((folder / "delay.txt").read_text())
+
+
+@pytest.mark.parametrize("source", ["sample", "sg13g2_inv_2", "sg13g2_buf_8"])
+def test_expressions_read_numbered_nets_only(source):
+    _, text = model_text(source)
+    reads = [part.strip() for argument in re.findall(r"v\(([^()]*)\)", text) for part in argument.split(",")]
+    assert reads and all(part.isdigit() for part in reads)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("source", ["sample", "sg13g2_inv_2", "sg13g2_buf_8"])
+def test_model_runs_beside_parameters_named_after_its_nets(setup, tmp_path, source):
+    kit = setup[0]
+    cell, text = model_text(source)
+    names = net_names(text)
+    assert {"vdd", "vss", "gate", "a"} <= {name.lower() for name in names}
+
+    # a value that no net voltage of the bench takes, so a substituted name would show
+    parameters = {name: 2 + number for number, name in enumerate(names)}
+    plain = delay_beside(kit, tmp_path / "plain", cell, text, {})
+    assert isinstance(plain, float) and 5e-12 < plain < 400e-12
+    for name, value in parameters.items():
+        got = delay_beside(kit, tmp_path / name, cell, text, {name: value})
+        assert got == pytest.approx(plain, rel=1e-9), f".param {name}={value}: {got}"
+    assert delay_beside(kit, tmp_path / "every", cell, text, parameters) == pytest.approx(plain, rel=1e-9)

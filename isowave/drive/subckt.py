@@ -180,7 +180,7 @@ def charge_points(capacitor, vdd, factors=None):
     return volts, np.interp(volts, fine, charge) * 1e15
 
 
-def _capacitor(model, number, capacitor, factors=None):
+def _capacitor(model, number, capacitor, read, factors=None):
     """A charge source on the branch: an auxiliary node holds the charge in fC across 1 fF,
     and its current is mirrored into the branch, which keeps the charge a function of the
     branch voltage in transient and its slope in .ac."""
@@ -188,7 +188,7 @@ def _capacitor(model, number, capacitor, factors=None):
     name = f"{capacitor.name}{number}"
     volts, charge = charge_points(capacitor, model.vdd, factors)
     pairs = ", ".join(f"{x:.{DIGITS}g},{q:.{DIGITS}g}" for x, q in zip(volts, charge))
-    return [f"bq_{name} q_{name} 0 v = pwl(v({plus},{minus}), {pairs})",
+    return [f"bq_{name} q_{name} 0 v = pwl(v({read(plus)},{read(minus)}), {pairs})",
             f"cq_{name} q_{name} s_{name} 1e-15",
             f"vq_{name} s_{name} 0 0",
             f"fq_{name} {plus} {minus} vq_{name} 1"]
@@ -210,11 +210,25 @@ def _continued(name, nodes, terms):
 # Subcircuit
 # ------------------------------------------------------------------------------
 
+class _Reads:
+    """Numbered copies of the nets that the expressions read, in order of first use."""
+
+    def __init__(self):
+        self.numbers = {}
+
+    def __call__(self, net):
+        return self.numbers.setdefault(net, str(len(self.numbers) + 1))
+
+    def lines(self):
+        return [f"vread_{net.lower()} {number} {net} 0" for net, number in self.numbers.items()]
+
+
 def subcircuit(model):
     """ngspice text of the model, ports in the kit's order."""
-    pin, out = model.related_pin.lower(), model.output
+    pin = model.related_pin.lower()
     vdd = next(port for port in model.ports if port.upper() == "VDD")
     vss = next(port for port in model.ports if port.upper() == "VSS")
+    read = _Reads()
     lines = [f"* {model.cell} drive macromodel at {model.corner}, "
              f"written by isowave drive {model.cell} --corner {model.corner}",
              f"* valid at the corner's vdd of {model.vdd:g} V; the tables follow VDD and VSS as rails only"]
@@ -222,28 +236,38 @@ def subcircuit(model):
         lines.append(f"* {model.corner} is an extrapolation of the device models beyond their range")
     lines += [f"* {name:<34} {value:<24} {_bench(model, key)}" for name, value, key in _header_values(model)]
     lines.append(f".subckt {model.cell} {' '.join(model.ports)}")
+    body = []
 
-    lines.append("* first gate: the related pin through a lag")
+    body.append("* first gate: the related pin through a lag")
     mean, half_difference = _lag_conductances(model)
-    lines.append(f"blag {vss} gate i = {mean:.9e} * (v({pin}) - v(gate)) "
-                 f"+ {half_difference:.9e} * abs(v({pin}) - v(gate))")
-    lines.append(f"clag gate {vss} {LAG_CAPACITANCE:.6e}")
-    lines.append(f"rlag gate {vss} 1e12")
+    across = f"(v({read(pin)}) - v({read('gate')}))"
+    body.append(f"blag {vss} gate i = {mean:.9e} * {across} + {half_difference:.9e} * abs{across}")
+    body.append(f"clag gate {vss} {LAG_CAPACITANCE:.6e}")
+    body.append(f"rlag gate {vss} 1e12")
 
     factors = output_factors(model)
     for number, stage in enumerate(model.stages, 1):
         node, gate = model.node(number), model.gate(number)
-        lines.append(f"* stage {number} ({stage.gate} to {stage.node}): pull-up from {vdd}, pull-down into {vss}")
+        body.append(f"* stage {number} ({stage.gate} to {stage.node}): pull-up from {vdd}, pull-down into {vss}")
         up_levels = [model.vdd - level for level in stage.levels]
-        lines += _continued(f"bup{number}", f"{vdd} {node}",
-                            _current(f"v({vdd},{gate})", up_levels, stage.up, f"v({vdd},{node})"))
-        lines += _continued(f"bdown{number}", f"{node} {vss}",
-                            _current(f"v({gate},{vss})", stage.levels, stage.down, f"v({node},{vss})"))
-        lines.append(f"* stage {number} capacitance, each on its own branch voltage")
+        body += _continued(f"bup{number}", f"{vdd} {node}",
+                           _current(f"v({read(vdd)},{read(gate)})", up_levels, stage.up,
+                                    f"v({read(vdd)},{read(node)})"))
+        body += _continued(f"bdown{number}", f"{node} {vss}",
+                           _current(f"v({read(gate)},{read(vss)})", stage.levels, stage.down,
+                                    f"v({read(node)},{read(vss)})"))
+        body.append(f"* stage {number} capacitance, each on its own branch voltage")
         last = number == len(model.stages)
         for capacitor in stage.capacitors:
             scaled = last and capacitor.name.startswith("output_")
-            lines += _capacitor(model, number, capacitor, factors if scaled else None)
+            body += _capacitor(model, number, capacitor, read, factors if scaled else None)
+
+    # ngspice puts a global .param in place of a net of the same name inside a B-source
+    # expression, so the expressions read numbered copies of their nets, and no parameter
+    # name is a number.
+    lines.append("* nets read by the expressions, as numbered copies")
+    lines += read.lines()
+    lines += body
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -189,6 +189,10 @@ ngspice evaluates two curves a step. The first form, a sum over all levels of a 
 level's curve, evaluated every curve and ran inv_2's 20 benchmark transients at 0.45 times the
 netlist's speed; the tree gives the same currents at about 1.8 times (the drive speed table of the results).
 
+The expressions read their nets through numbered copies, each held by a 0 V source. ngspice puts a
+global `.param` in place of a net of the same name inside a B-source expression (a testbench's
+`.param vdd`, for example), and no parameter name is a number.
+
 Each capacitance is taken along the stage's DC transfer, where each branch voltage names one gate and
 node pair, so every capacitor is a function of its own branch voltage and its charge is conserved. A
 capacitor is written as an auxiliary node that holds its charge in fC across 1 fF, driven by a
