@@ -2,7 +2,8 @@
 
 isowave characterises IHP SG13G2 standard cells in ngspice for teams that sign off hot automotive
 corners. Every number in a model it writes comes from its own ngspice runs on the kit's transistor
-netlists. The kit's shipped Liberty files are read only for their header, index grids and arc
+netlists. The kit's netlist is a schematic netlist with no layout parasitics, so the models hold
+none. The kit's shipped Liberty files are read only for their header, index grids and arc
 structure.
 
 ## 1. Use
@@ -34,8 +35,10 @@ path, or by its name once `.venv/bin` is on PATH:
     export PATH=$PWD/.venv/bin:$PATH
 
 It has four subcommands. `ecsm`, `drive` and `net` are built. `correlate` exits with code 2 and the
-line "not built yet". `isowave --version` prints the version, and `isowave COMMAND --help` lists the
-options of a command.
+line "not built yet". No timed path is gated yet, and the hot125 library fails the timed-path bound
+on a path through a cell whose side input is held constant (doc/method.md, section 3).
+`isowave --version` prints the version, and `isowave COMMAND --help` lists the options of a
+command.
 
     isowave ecsm cells.txt --corner hot125 -o lib/
     isowave drive sg13g2_buf_8 --corner hot125

@@ -3,7 +3,8 @@
 ## 1. Benches
 
 Each cell is simulated at each corner from the kit's own netlist (sg13g2_stdcell.spice) with the
-kit's device models (cornerMOSlv.lib, section mos_tt, mos_ss or mos_ff). A control script loads
+kit's device models (cornerMOSlv.lib, section mos_tt, mos_ss or mos_ff). The kit's netlist is a
+schematic netlist with no layout parasitics, so the models hold none. A control script loads
 the models once and runs one point after another with `alter` and `wrdata`. Every point starts with
 `destroy all`, writes its own file, and carries its index in a column of that file, so a point whose
 analysis aborted cannot hand on the previous point's waveform.
@@ -97,9 +98,13 @@ largest figure. A table that followed the slowest-delay state would jump where t
 which no added point resolves: at hot125, mux2_1 A0 to X falling at 18.6 ps into 1 fF has its
 slowest delay with A1 = 1 and a slew of 36.07 ps there, while A1 = 0 gives 45.29 ps. The default
 group's delay is thus never below a `when` group's of the same pin, and the writer checks this at
-every grid point before a library is written (tests/test_worst.py). The state of the largest delay
-is kept per point for the ECSM waveforms of section 6 of the architecture. All states of a cell
-share one grid, so a point added for a `when` group is in the default group's tables as well.
+every grid point before a library is written (tests/test_worst.py). OpenSTA carries the largest
+transition over the arcs into a pin, so a path through a cell whose side input is held constant (a
+tie or case analysis) takes the default group's transition. A path through sg13g2_xnor2_1 with B
+held at 1 and 60 fF on Y fails the 10% timed-path bound at hot125 for that reason. The state of
+the largest delay is kept per point for the ECSM waveforms of section 6 of the architecture. All
+states of a cell share one grid, so a point added for a `when` group is in the default group's
+tables as well.
 
 ## 4. Caching
 
