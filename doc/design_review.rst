@@ -641,3 +641,58 @@ its fix and the test or run that covers it.
      - minor
      - Each is fixed as its row in the README says; the CSV marks the last round's rows.
      - tests/test_cli.py, tests/test_kit.py, tests/test_reports.py
+
+9. Review of the ECSM and CI-sample revision
+--------------------------------------------
+
+The fifth turn of the plan's review read the revision that lets CI check ECSM waveforms within its
+budget. None of its parts is built in main, so each row below names the open item that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R30
+     - The xnor2 swap patch changes only the writer, which is outside the cache key, so a gate and
+       a playback built from the records pass on the faulty file.
+     - serious
+     - The written file is parsed after it is written, and the gate and the playback take their
+       levels and times from that parse.
+     - not built; open items brief:ecsm:waveforms and brief:fault:xnor2_waveforms_swap
+   * - R31
+     - The same swap made where the tables are built misses at every check point, and refinement
+       splits every interval until the run times out.
+     - serious
+     - The waveform gate runs at the grid points too, and a miss there fails the arc with no point
+       added. Refinement stops after the fifth round.
+     - not built; open item brief:ecsm:waveforms
+   * - R32
+     - A default group's waveform, taken from one chosen state, can cross 50% before its own cell
+       delay once another state becomes the slower.
+     - serious
+     - Each stored level takes the latest crossing over the group's states.
+     - not built; open item brief:ecsm:waveforms
+   * - R33
+     - The CI budget table did not add up, and the ECSM stage rested on one run.
+     - minor
+     - Install and tests are budgeted at 5 min and the total at 47, and the ECSM stage is timed on
+       three clean clones before its figure stands.
+     - not built; open items brief:ecsm:waveforms and plan:ci:tests_budget
+   * - R34
+     - The ECSM gates stood only in the release configuration, which CI does not run.
+     - minor
+     - The ECSM gates and the xnor2 fault are rows of hot.toml and isowave.toml, and the corner
+       sample says that it writes and judges no waveform.
+     - not built; open item brief:ecsm:waveforms
+   * - R35
+     - ABC's ``&nf`` mapper stops on an assertion with a library of the six cells, because its
+       reader needs a two-input AND, NAND, OR or NOR gate.
+     - serious
+     - Every written library holds sg13g2_nand2_1, and CI's corner sample is inv_2 and nand2_1.
+     - not built; open item plan:views:abc_every_cell. Yosys links one instance of each cell of
+       every written library in CI, and maps tests/cases/inv_buf.v.
